@@ -1,0 +1,129 @@
+Amplifier settling into the filter load
+
+* The step reaches the input as phase 1 starts, when CRf returns from X holding the
+* opposite differential voltage and the CR2 and load branches toggle as in the filter.
+* The end of the phase is taken where P1 starts to fall, before the switch edge kicks
+* the output. A second run holds the clock high from the middle of that phase, so CRf
+* stays on the output and the output reaches the value that the end of the phase is
+* judged against.
+
+.include ../cells/caps.spice
+.include ../cells/core.spice
+
+.param hold=0
+.param period=10n
+.param tstep={4*period + 0.96n}
+.param tmid={4*period + 3n}
+.param xcm=0.8
+.param xdif=-0.1
+
+* supply and bench current
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* trim code 8
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 {vdd}
+
+* bench clock, 100 MHz with 50 ps edges, optionally held high from tmid
+VCK ckraw 0 PULSE(0 {vdd} 0.5n 50p 50p 4.95n {period})
+BCK ckheld 0 V = max(v(ckraw), hold*{vdd}*u(time - {tmid}))
+RCK ckheld clk 50
+XCLK vdd 0 clk p1 p1b p2 p2b clkgen
+
+* 200 mV differential step around VCMI, 50 ps edge, 1 kOhm per side
+VDIF dif 0 PWL(0 0 {tstep} 0 {tstep + 50p} 0.2)
+EINP srcp vcmi dif 0 0.5
+EINN srcn vcmi dif 0 -0.5
+RSP srcp inp 1k
+RSN srcn inn 1k
+
+XCORE vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 ibias vcmi core
+
+* CR2 branches on the amplifier inputs, toggling to VCMI
+XS5P inp r2p p1 p1b vdd 0 tgate wn=0.5u wp=0.5u
+XS6P r2p vcmi p2 p2b vdd 0 tgate wn=0.5u wp=0.5u
+XCR2P r2p 0 cap_cr2
+XS5N inn r2n p1 p1b vdd 0 tgate wn=0.5u wp=0.5u
+XS6N r2n vcmi p2 p2b vdd 0 tgate wn=0.5u wp=0.5u
+XCR2N r2n 0 cap_cr2
+
+* X nodes of the filter, held by the bench behind C2-sized capacitors
+VXP xsp 0 {xcm + xdif/2}
+VXN xsn 0 {xcm - xdif/2}
+RXP xsp xp 1k
+RXN xsn xn 1k
+CXP xp 0 2p
+CXN xn 0 2p
+
+* CRf branches, on the output in phase 1 and on X in phase 2
+XS3P outp rfp p1 p1b vdd 0 tgate wn=2u wp=28u
+XS4P rfp xp p2 p2b vdd 0 tgate wn=2u wp=28u
+XCRFP rfp 0 cap_crf
+XS3N outn rfn p1 p1b vdd 0 tgate wn=2u wp=28u
+XS4N rfn xn p2 p2b vdd 0 tgate wn=2u wp=28u
+XCRFN rfn 0 cap_crf
+
+* load branches, a copy of the next stage input branch
+XL1P outp lp p1 p1b vdd 0 tgate wn=0.5u wp=2u
+XL2P lp xp p2 p2b vdd 0 tgate wn=0.5u wp=2u
+XCLP lp 0 cap_cr1
+XL1N outn ln p1 p1b vdd 0 tgate wn=0.5u wp=2u
+XL2N ln xn p2 p2b vdd 0 tgate wn=0.5u wp=2u
+XCLN ln 0 cap_cr1
+
+* output wiring, estimate
+CWOP outp 0 0.1p
+CWON outn 0 0.1p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(p1) v(vdd)
+
+* find where phase 1 of the fifth cycle starts at this corner
+* Each run starts from an empty plot list, so a failed run leaves no old vector behind.
+destroy all
+tran 5p 43n
+let half = 0.5*v(vdd)[0]
+meas tran tstart when v(p1)=$&half rise=5
+let tedge = tstart - 25p
+set tedge_run = "$&tedge"
+
+* normal clock, step centred on the phase 1 edge, output at the end of that phase
+destroy all
+alterparam tstep = $tedge_run
+alterparam hold = 0
+reset
+tran 5p 52n
+let od = v(outp) - v(outn)
+let half = 0.5*v(vdd)[0]
+let top = 0.95*v(vdd)[0]
+meas tran tstart when v(p1)=$&half rise=5
+meas tran tend when v(p1)=$&top fall=5
+meas tran vbefore find od at=$tedge_run
+meas tran vend find od at=$&tend
+let startns = tstart*1e9
+let endns = tend*1e9
+echo "phase_start_ns = $&startns"
+echo "phase_end_ns = $&endns"
+set tend_run = "$&tend"
+set vend_run = "$&vend"
+set vbefore_run = "$&vbefore"
+
+* clock held high, CRf stays on the output
+destroy all
+alterparam tstep = $tedge_run
+alterparam hold = 1
+reset
+tran 5p 90n
+let od = v(outp) - v(outn)
+meas tran vfinal find od at=85n
+let stepmv = 1e3*(vfinal - $vbefore_run)
+let err = 100*abs($vend_run - vfinal)/abs(vfinal - $vbefore_run)
+echo "output_step_mv = $&stepmv"
+echo "error_pct = $&err"
+.endc
+
+.end

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner. Each case that held is listed here with
+its fix and the test or run that covers it in this project. Where the cover is
+not built yet, the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A floating SC capacitor that is discharged is not the paper's branch. With
+       10 fF on each CRf plate it leaves f0 at 976 kHz.
+     - serious
+     - Toggle branches (grounded capacitor, top plate switched between two
+       nodes), H(z) derived for them with the plate capacitances as nodes.
+     - ``tests/test_hz.py`` (SC network converges to its RC equivalent, ideal
+       design equals the analog band-pass). The model agreement row is not
+       built yet.
+   * - Compensating C3 with the operating-point sum of the amplifier input
+       capacitances over-compensates by 13 to 25 fF.
+     - serious
+     - The input is a two-port in H(z): follower Cgs from Y to the output and
+       pair Cgs from Y to the pair source, compensated as (1 - G) and
+       (1 - source gain) times themselves.
+     - ``model/design.py`` and ``tests/test_hz.py``. Values taken from the
+       amplifier at every code are part of the model, not built yet.
+   * - At ss, 1.08 V, -20 C a transmission gate at mid-rail runs at about
+       34 kOhm and CR1 is 6.6 % short of charge.
+     - serious
+     - Every switched node within about 0.35 V of a rail: input 0.25 V, X and
+       the output near 0.8 V, Y and VCMI near 0.2 V.
+     - ``switch_ron`` bench (row ``crf_switch_ron``), and the
+       ``centre_frequency`` and ``peak_gain`` rows at slow.
+   * - Stability and rejection judged at the default code fail at G +4.1 % and
+       G -6.2 %, inside the untrimmed spread.
+     - serious
+     - Both are judged on the trimmed response, like bandwidth and peak gain.
+     - ``trim`` bench, rows ``stability`` and ``pilot_rejection``.
+   * - A binary trim linear in conductance gives 1.5 % steps at code 0 and
+       cannot reach a sample at G -6 %.
+     - serious
+     - Trim devices sized on G(code), largest step 0.7 % of G, span of at
+       least +-5 %.
+     - ``linearity`` bench (``g_code0`` to ``g_code15`` and
+       ``g_step_max_pct`` at every corner), rows ``bandwidth`` and
+       ``bandwidth_mismatch``.
+   * - Degeneration gates at VDD move the triode conductance almost threefold
+       over corners.
+     - serious
+     - The fixed degeneration device takes its gate from a replica (VBD), only
+       the trim devices sit on the pins.
+     - G at code 8 from the ``linearity`` bench at every corner, and the
+       ``bandwidth_untrimmed`` rows.
+   * - The switch time constant adds to the amplifier's: 0.16 % settling error
+       at 4.5 ns with 1 mS and 1 kOhm.
+     - serious
+     - Output conductance of 1.5 mS or more and a CRf switch under 700 Ohm at
+       slow.
+     - ``settle`` bench (row ``settling``) and row ``crf_switch_ron``.
+   * - The pair drain runs 70 mV into triode at +100 mV input at slow.
+     - serious
+     - Headroom table from the gm/ID tables before sizing, 0.1 V on every
+       saturated device at full swing.
+     - Headroom table in ``doc/amplifier.md``, row ``gain_linearity`` at slow.
+   * - An NMOS follower with body effect swings its current 50 % and the
+       incremental gain moves 3.7 to 6.8 %.
+     - serious
+     - PMOS followers with wells on their sources, follower and fold currents
+       three times the signal current.
+     - Row ``gain_linearity`` at codes 0, 8 and 15, and row ``power``.
+   * - An impulse near t = 0 meets unsettled common modes and offset ringing
+       and shifts the peak by 3 dB.
+     - serious
+     - A 3 us lead-in, and the post script fails a baseline that is not flat.
+     - ``tests/test_response_post.py`` (drifting baseline and slow ramp fail).
+   * - A 5 mV output offset against a 31 mV response peak moves the
+       bandwidth to 384 kHz.
+     - serious
+     - The mean of the samples before the impulse is subtracted.
+     - ``tests/test_response_post.py`` (+5 mV and -5 mV offsets give equal
+       figures).
+   * - Three tones at three corners and serial trim pairs need about 44 runs
+       of 5 us.
+     - serious
+     - Rejection from the trimmed impulse response, one pilot at typical only,
+       faults aimed at short rows, run time recorded.
+     - Run time and CI time in ``doc/design-notes.md``.
+   * - The noise estimate left out the gain of about 3 from CRf to the output.
+     - minor
+     - Estimate raised to 300 uVrms, integration band stated by the model.
+     - Row ``output_noise`` (model, not built yet).
+   * - With every capacitor between the halves, X and Y have no common-mode
+       path and drift over microseconds.
+     - serious
+     - One toggle capacitor on each side with its bottom plate on VSS, only C1
+       and C3 between the halves.
+     - ``tone`` bench prints ``x_cm_v`` and ``y_cm_v`` after its lead-in.
+   * - The trim bench chose codes with the G of every code at the same corner
+       and sample, which no user has. Two chips reading the same untrimmed
+       bandwidth with different step sizes need different codes.
+     - serious
+     - One fixed map whose only input is the bandwidth measured at code 8,
+       built from the typical G(code) and the model's bandwidth against G,
+       used at every corner and sample.
+     - ``model/trim.py``, ``tests/test_trim_map.py``, the ``trim`` bench
+       (rows ``bandwidth`` and ``bandwidth_mismatch``).
+   * - No configuration checked the drawn core's DRC and LVS, so a broken
+       layout could land with the schematic still simulated.
+     - serious
+     - A configuration of kind analog for the core, and filter benches that use
+       the core extracted in the same run.
+     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
+   * - The crossings ff at 85 C and 1.08 V, ss with best-case capacitors and ff
+       with worst-case capacitors were never run. 1 fF on CR2 moves f0 by
+       1.4 %.
+     - serious
+     - These crossings join the runs outside CI before the corners are closed.
+     - Not run yet: the corners are not closed. Listed in ``signoff/pending``.

@@ -1,0 +1,289 @@
+"""Charge-conservation H(z) of the band-pass Sallen-Key SC biquad"""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+FS = 100e6
+F0 = 1e6
+Q = 2.0
+
+# Node names of the differential half circuit. The driven nodes are
+# ground (also the differential VCMI), the input and the amplifier's
+# output and source, which follow Y.
+GROUND, INPUT, OUTPUT, SOURCE = "gnd", "in", "out", "src"
+X, Y = "x", "y"
+PLATE_R1, PLATE_RF, PLATE_R2 = "p_r1", "p_rf", "p_r2"
+DRIVEN = (GROUND, INPUT, OUTPUT, SOURCE)
+
+
+@dataclass
+class Design:
+    """Single-ended capacitor values (F) and the amplifier seen by the filter
+
+    C1 and C3 are the half-circuit values, so the capacitor drawn between
+    the two halves is half of each. Parasitics are carried separately, so
+    the drawn capacitor is the value here.
+    """
+
+    c1: float = 1.15e-12
+    c2: float = 2.0e-12
+    c3: float = 0.30e-12
+    cr1: float = 39e-15
+    cr2: float = 35e-15
+    crf: float = 330e-15
+    gain: float = 1.30
+    # plate parasitics of each toggle branch (switch junctions, wiring)
+    plate_r1: float = 0.0
+    plate_rf: float = 0.0
+    plate_r2: float = 0.0
+    # node parasitics on X and Y to ground
+    node_x: float = 0.0
+    node_y: float = 0.0
+    # amplifier input two-port: Y to output, Y to the pair source
+    c_y_out: float = 0.0
+    c_y_src: float = 0.0
+    source_gain: float = 0.0
+    # phase in which each toggle plate touches its first node
+    crf_out_phase: int = 1
+    cr2_y_phase: int = 1
+
+    def with_gain(self, gain):
+        return replace(self, gain=gain)
+
+
+def capacitors(d):
+    """Half-circuit capacitors as (node, node, farad)"""
+    return [
+        (PLATE_R1, GROUND, d.cr1 + d.plate_r1),
+        (PLATE_RF, GROUND, d.crf + d.plate_rf),
+        (PLATE_R2, GROUND, d.cr2 + d.plate_r2),
+        (X, GROUND, d.c1 + d.node_x),
+        (X, Y, d.c2),
+        (Y, GROUND, d.c3 + d.node_y),
+        (Y, OUTPUT, d.c_y_out),
+        (Y, SOURCE, d.c_y_src),
+    ]
+
+
+def switches(d, phase):
+    """Plate connections closed in a phase (1 or 2)"""
+    other = 3 - phase
+    closed = []
+
+    # CR1 samples the input in phase 1 and gives its charge to X in phase 2
+    closed.append((PLATE_R1, INPUT if phase == 1 else X))
+
+    # CRf toggles between the output and X
+    closed.append((PLATE_RF, OUTPUT if phase == d.crf_out_phase else X))
+
+    # CR2 toggles between Y and VCMI, which is ground differentially
+    closed.append((PLATE_R2, Y if phase == d.cr2_y_phase else GROUND))
+
+    del other
+    return closed
+
+
+NODES = [X, Y, PLATE_R1, PLATE_RF, PLATE_R2, GROUND, INPUT, OUTPUT, SOURCE]
+INDEX = {name: i for i, name in enumerate(NODES)}
+
+
+def groups(closed):
+    """Nodes joined by closed switches, as a map node -> group root"""
+    parent = {n: n for n in NODES}
+
+    def root(n):
+        while parent[n] != n:
+            n = parent[n]
+        return n
+
+    for a, b in closed:
+        ra, rb = root(a), root(b)
+        if ra != rb:
+            parent[rb] = ra
+    return {n: root(n) for n in NODES}
+
+
+def phase_matrices(d, phase):
+    """Node voltages at the end of a phase: v_new = A v_old + b u
+
+    u is the input voltage during the phase. Each floating group keeps its
+    charge, the output follows G times Y, the source follows Y.
+    """
+    root = groups(switches(d, phase))
+    roots = sorted(set(root.values()), key=NODES.index)
+    col = {r: i for i, r in enumerate(roots)}
+    caps = capacitors(d)
+    n = len(NODES)
+    m = len(roots)
+
+    lhs = np.zeros((m, m))
+    rhs_old = np.zeros((m, n))
+    rhs_in = np.zeros(m)
+    y_root = root[Y]
+
+    for r in roots:
+        row = col[r]
+        members = [k for k in NODES if root[k] == r]
+
+        # pin a driven group to its source
+        driven = [k for k in members if k in DRIVEN]
+        if len(driven) > 1:
+            raise ValueError(f"phase {phase} shorts {driven}")
+        if driven:
+            lhs[row, row] = 1.0
+            if driven[0] == INPUT:
+                rhs_in[row] = 1.0
+            elif driven[0] == OUTPUT:
+                lhs[row, col[y_root]] -= d.gain
+            elif driven[0] == SOURCE:
+                lhs[row, col[y_root]] -= d.source_gain
+            continue
+
+        # conserve the charge of a floating group
+        for a, b, c in caps:
+            for near, far in ((a, b), (b, a)):
+                if root[near] == r and root[far] != r:
+                    lhs[row, row] += c
+                    lhs[row, col[root[far]]] -= c
+                    rhs_old[row, INDEX[near]] += c
+                    rhs_old[row, INDEX[far]] -= c
+
+    solve = np.linalg.solve(lhs, np.column_stack([rhs_old, rhs_in]))
+    expand = np.zeros((n, m))
+    for k in NODES:
+        expand[INDEX[k], col[root[k]]] = 1.0
+    full = expand @ solve
+    return full[:, :n], full[:, n]
+
+
+def state_space(d):
+    """One clock period from the end of phase 1 to the next: x' = M x + B u"""
+    a2, b2 = phase_matrices(d, 2)
+    a1, b1 = phase_matrices(d, 1)
+    m = a1 @ a2
+    b = b1
+    c = np.zeros(len(NODES))
+    c[INDEX[OUTPUT]] = 1.0
+    return m, b, c
+
+
+def response(d, freqs, fs=FS):
+    """H(e^jwT) at the end of phase 1 for an input sampled in phase 1"""
+    m, b, c = state_space(d)
+    return _evaluate(m, b, c, freqs, fs)
+
+
+def _evaluate(m, b, c, freqs, fs):
+    """H(z) = c z (zI - M)^-1 b = c (I - M/z)^-1 b on the unit circle"""
+    z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(freqs, dtype=float)) / fs)
+    systems = np.eye(len(m))[None, :, :] - m[None, :, :] / z[:, None, None]
+    right = np.broadcast_to(b.astype(complex), (len(z), len(b)))[..., None]
+    return np.linalg.solve(systems, right)[..., 0] @ c
+
+
+def impulse(d, count):
+    """h[n] for a unit input sample at n = 0"""
+    m, b, c = state_space(d)
+    x = b.copy()
+    h = []
+    for _ in range(count):
+        h.append(c @ x)
+        x = m @ x
+    return np.array(h)
+
+
+def poles(d):
+    m, _, _ = state_space(d)
+    eig = np.linalg.eigvals(m)
+    return eig[np.abs(eig) > 1e-9]
+
+
+@dataclass
+class Figures:
+    f0: float
+    bw: float
+    peak_db: float
+
+
+def figures(d, fs=FS, lo=100e3, hi=10e6):
+    """Centre frequency, -3 dB bandwidth and peak gain of H(z)"""
+    m, b, c = state_space(d)
+
+    def magnitude(f):
+        return np.abs(_evaluate(m, b, c, f, fs))
+
+    # locate the peak on a coarse grid, then by golden section
+    f = np.geomspace(lo, hi, 401)
+    k = int(np.argmax(magnitude(f)))
+    a, z = f[max(k - 1, 0)], f[min(k + 1, len(f) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        p, q = z - ratio * (z - a), a + ratio * (z - a)
+        if magnitude([p])[0] > magnitude([q])[0]:
+            z = q
+        else:
+            a = p
+    f0 = 0.5 * (a + z)
+    peak = magnitude([f0])[0]
+
+    # find the -3 dB points on each side by bisection
+    edge = peak / math.sqrt(2.0)
+    low = _crossing(magnitude, lo, f0, edge)
+    high = _crossing(magnitude, f0, hi, edge)
+    return Figures(f0=f0, bw=high - low, peak_db=20 * math.log10(peak))
+
+
+def _crossing(magnitude, a, b, level):
+    """Frequency between a and b where the magnitude crosses level"""
+    ga = magnitude([a])[0] - level
+    gb = magnitude([b])[0] - level
+    if ga * gb > 0:
+        raise ValueError("no -3 dB point in range")
+    for _ in range(50):
+        mid = 0.5 * (a + b)
+        gm = magnitude([mid])[0] - level
+        if ga * gm <= 0:
+            b, gb = mid, gm
+        else:
+            a, ga = mid, gm
+    return 0.5 * (a + b)
+
+
+def analog_bandpass(freqs, f0=F0, q=Q, peak=1.0):
+    """Second-order analog band-pass with the given centre, Q and peak"""
+    s = 2j * math.pi * np.atleast_1d(freqs)
+    w0 = 2 * math.pi * f0
+    return peak * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+def design_for(target_f0=F0, target_bw=F0 / Q, target_peak_db=0.0,
+               base=None, iterations=30):
+    """Adjust C1, CR1 and CRf so that H(z) meets f0, bandwidth and peak
+
+    C2, C3, CR2 and G stay as given. Newton steps on the logarithms of the
+    three capacitors, with a numerical Jacobian.
+    """
+    d = base or Design()
+    names = ("c1", "crf", "cr1")
+    goal = np.array([math.log(target_f0), math.log(target_bw), target_peak_db / 20 * math.log(10)])
+
+    def error(design):
+        fig = figures(design)
+        return np.array([math.log(fig.f0), math.log(fig.bw), fig.peak_db / 20 * math.log(10)]) - goal
+
+    for _ in range(iterations):
+        e = error(d)
+        if np.max(np.abs(e)) < 1e-5:
+            break
+        jac = np.zeros((3, 3))
+        for i, name in enumerate(names):
+            step = getattr(d, name) * 1e-4
+            jac[:, i] = (error(replace(d, **{name: getattr(d, name) + step})) - e) / math.log(1 + 1e-4)
+        delta = np.linalg.solve(jac, -e)
+        delta = np.clip(delta, -0.2, 0.2)
+        d = replace(d, **{name: getattr(d, name) * math.exp(dx) for name, dx in zip(names, delta)})
+    else:
+        raise RuntimeError("capacitor search did not converge")
+    return d
