@@ -1,41 +1,59 @@
 # Pilot-tone band-pass biquad
 
-PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 BENCH ?= trim
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all build tables caps test response sim signoff check clean
+.PHONY: all setup build tables caps gains test response sim crossings signoff check clean
 
 all: build
+
+# Python environment with the packages the project imports
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q numpy pytest
+	touch $@
 
 # generated sources
 build: tables caps
 
-tables:
+tables: setup
 	$(PYTHON) scripts/tables.py
 
-caps:
+caps: setup
 	$(PYTHON) scripts/caps.py
 
+gains: setup
+	$(RUN) $(PYTHON) scripts/gain_codes.py
+
 # measurement and model tests
-test:
-	$(PYTHON) -m pytest -v tests
+test: setup
+	$(RUN) $(PYTHON) -m pytest -v tests
 
 # the filter at typical, untrimmed and trimmed
-response:
-	signoff sim $(CONFIG) trim --corner tt
+response: setup
+	$(RUN) signoff sim $(CONFIG) trim --corner tt
 
 # one bench at one corner
-sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: setup
+	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every bench at the crossings of the ranges, outside CI
+crossings: setup
+	$(RUN) $(PYTHON) scripts/crossings.py
 
 # every configuration, whole
-signoff:
+signoff: setup
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  $(RUN) signoff run $$config || status=1; \
 	done; exit $$status
 
 check: build test signoff

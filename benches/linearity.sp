@@ -84,6 +84,25 @@ foreach c 0 8 15
 end
 echo "deviation_pct = $worst"
 
+* smallest drain-source voltage over the sweep at code 8
+* The positive side sees both ends of the swing, so it stands for both sides.
+alterparam code = 8
+reset
+destroy all
+dc vdif -0.2 0.2 0.01
+let source_min = vecmin(v(vdd) - v(outp))
+let tail_min = vecmin(v(vdd) - v(xcore.xamp.sp))
+let pair_min = vecmin(v(xcore.xamp.sp) - v(xcore.xamp.dp))
+let out_min = vecmin(v(outp))
+let out_max = vecmax(v(outp))
+let diode_max = vecmax(v(xcore.xamp.dp))
+echo "headroom_source_v = $&source_min"
+echo "headroom_tail_v = $&tail_min"
+echo "headroom_pair_v = $&pair_min"
+echo "out_min_v = $&out_min"
+echo "out_max_v = $&out_max"
+echo "fold_diode_max_v = $&diode_max"
+
 * gain at zero input for every code, largest step and span against code 8
 set stepmax = 0
 set falls = 0

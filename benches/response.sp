@@ -1,6 +1,6 @@
 Impulse response of the filter
-* One differential input sample of 200 mV in the phase 1 that ends near
-* 3005 ns, after a 3 us lead-in for the common mode and offsets to settle,
+* One differential input sample of 300 mV in the phase 1 that ends near
+* 2505 ns, after a 2.5 us lead-in for the common mode and offsets to settle,
 * then 5 us of response. The post script samples at the end of phase 1.
 
 .include ../cells/caps.spice
@@ -10,8 +10,8 @@ Impulse response of the filter
 .include stimulus.spice
 
 * impulse from a 2 kOhm differential source
-VINP sp 0 PULSE({vcm} {vcm+0.1} 2997.45n 100p 100p 9.9n 1)
-VINN sn 0 PULSE({vcm} {vcm-0.1} 2997.45n 100p 100p 9.9n 1)
+VINP sp 0 PULSE({vcm} {vcm+0.15} 2497.45n 100p 100p 9.9n 1)
+VINN sn 0 PULSE({vcm} {vcm-0.15} 2497.45n 100p 100p 9.9n 1)
 RSP sp inp 1k
 RSN sn inn 1k
 
@@ -20,11 +20,12 @@ XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 biquad
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p1)
-tran 20p 8.05u 0 50p
+tran 20p 7.55u 0 50p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata response.dat vout vin p1
 .endc

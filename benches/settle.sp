@@ -43,11 +43,11 @@ RSN srcn inn 1k
 XCORE vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 ibias vcmi core
 
 * CR2 branches on the amplifier inputs, toggling to VCMI
-XS5P inp r2p p1 p1b vdd 0 tgate wn=0.5u wp=0.5u
-XS6P r2p vcmi p2 p2b vdd 0 tgate wn=0.5u wp=0.5u
+XS5P inp r2p p1 p1b vdd 0 tgate wn=1u wp=0.5u
+XS6P r2p vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
 XCR2P r2p 0 cap_cr2
-XS5N inn r2n p1 p1b vdd 0 tgate wn=0.5u wp=0.5u
-XS6N r2n vcmi p2 p2b vdd 0 tgate wn=0.5u wp=0.5u
+XS5N inn r2n p1 p1b vdd 0 tgate wn=1u wp=0.5u
+XS6N r2n vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
 XCR2N r2n 0 cap_cr2
 
 * X nodes of the filter, held by the bench behind C2-sized capacitors
@@ -59,11 +59,11 @@ CXP xp 0 2p
 CXN xn 0 2p
 
 * CRf branches, on the output in phase 1 and on X in phase 2
-XS3P outp rfp p1 p1b vdd 0 tgate wn=2u wp=28u
-XS4P rfp xp p2 p2b vdd 0 tgate wn=2u wp=28u
+XS3P outp rfp p1 p1b vdd 0 tgate wn=2u wp=40u
+XS4P rfp xp p2 p2b vdd 0 tgate wn=2u wp=40u
 XCRFP rfp 0 cap_crf
-XS3N outn rfn p1 p1b vdd 0 tgate wn=2u wp=28u
-XS4N rfn xn p2 p2b vdd 0 tgate wn=2u wp=28u
+XS3N outn rfn p1 p1b vdd 0 tgate wn=2u wp=40u
+XS4N rfn xn p2 p2b vdd 0 tgate wn=2u wp=40u
 XCRFN rfn 0 cap_crf
 
 * load branches, a copy of the next stage input branch

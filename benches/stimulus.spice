@@ -38,3 +38,7 @@ RL1B l1bsrc lp1b 50
 RL2 l2src lp2 50
 RL2B l2bsrc lp2b 50
 XLOAD vddl 0 outp outn lp1 lp1b lp2 lp2b nextstage
+
+* start X and Y near their common modes, since both float at the
+* operating point and would otherwise start from ground
+.ic v(xdut.xp)=0.7 v(xdut.xn)=0.7 v(xdut.yp)=0.2 v(xdut.yn)=0.2

@@ -6,11 +6,11 @@
 *
 *   switch            wn    wp    conducts
 *   CR1 input side    1.0   0.5   NMOS, 1 kOhm of source in series
-*   CR1 X side        0.5   2.0   PMOS
-*   CRf X side        2.0   28    PMOS, 7 fingers
-*   CRf output side   2.0   28    PMOS, 7 fingers
-*   CR2 Y side        0.5   0.5   NMOS
-*   CR2 VCMI side     0.5   0.5   NMOS
+*   CR1 X side        0.5   4.0   PMOS
+*   CRf X side        2.0   40    PMOS, 9 fingers
+*   CRf output side   2.0   40    PMOS, 9 fingers
+*   CR2 Y side        1.0   0.5   NMOS
+*   CR2 VCMI side     1.0   0.5   NMOS
 *   load output side  0.5   2.0   PMOS
 *   load far side     0.5   2.0   PMOS, as the CR1 X side
 
@@ -18,23 +18,25 @@ vdd vdd 0 {vdd}
 
 * switches, closed from the rails
 xin   in   in_f   vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xx    x    x_f    vdd 0 vdd 0 tgate wn=0.5u wp=2u
-xcrfx crfx crfx_f vdd 0 vdd 0 tgate wn=2u   wp=28u
-xcrfo out  out_f  vdd 0 vdd 0 tgate wn=2u   wp=28u
-xy    y    y_f    vdd 0 vdd 0 tgate wn=0.5u wp=0.5u
-xvcmi vcmi vcmi_f vdd 0 vdd 0 tgate wn=0.5u wp=0.5u
+xx    x    x_f    vdd 0 vdd 0 tgate wn=0.5u wp=4u
+xcrfx crfx crfx_f vdd 0 vdd 0 tgate wn=2u   wp=40u
+xcrfo out  out_f  vdd 0 vdd 0 tgate wn=2u   wp=40u
+xy    y    y_f    vdd 0 vdd 0 tgate wn=1u wp=0.5u
+xvcmi vcmi vcmi_f vdd 0 vdd 0 tgate wn=1u wp=0.5u
 xload load load_f vdd 0 vdd 0 tgate wn=0.5u wp=2u
 xfar  far  far_f  vdd 0 vdd 0 tgate wn=0.5u wp=2u
 
 * node sources, a fixed centre plus a swept offset, and 1 mV probes
+* The centres are the typical common modes of the filter: X 0.75 V, the
+* output 0.8 V, Y and VCMI 0.3 V, each swept by +-0.1 V.
 vin   in   in_c   {vcm}
-vx    x    x_c    0.8
-vcrfx crfx crfx_c 0.8
-vout  out  out_c  0.85
-vy    y    y_c    0.2
-vvcmi vcmi vcmi_c 0.2
-vload load load_c 0.85
-vfar  far  far_c  0.8
+vx    x    x_c    0.75
+vcrfx crfx crfx_c 0.75
+vout  out  out_c  0.8
+vy    y    y_c    0.3
+vvcmi vcmi vcmi_c 0.3
+vload load load_c 0.8
+vfar  far  far_c  0.75
 vwin   in_c   0 0
 vwx    x_c    0 0
 vwcrfx crfx_c 0 0

@@ -28,6 +28,7 @@ let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
 meas tran x_cm_v avg xcm from=3u to=5u
 meas tran y_cm_v avg ycm from=3u to=5u
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata tone.dat vout vin p1
 .endc

@@ -1,6 +1,8 @@
 """Capacitor design point of the filter"""
 
 import math
+
+import numpy as np
 import sys
 from functools import lru_cache
 from dataclasses import replace
@@ -11,18 +13,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import hz
 from gain_codes import GAIN_BY_CODE
 
-# Amplifier gain at code 8, typical corner
-GAIN_CODE8 = GAIN_BY_CODE[8]
+# Amplifier gain at code 8, typical corner, as the filter sees it. The
+# settled gain at the end of phase 1 is higher than the static gain of the
+# linearity bench by the factor fitted to a whole-filter run.
+GAIN_FACTOR = 0.9932
+GAIN_CODE8 = GAIN_BY_CODE[8] * GAIN_FACTOR
 
-# Parasitics absorbed into the branches (estimates, half circuit, F)
+# Parasitics absorbed into the branches (half circuit, F). The gain factor,
+# the capacitance on Y and the CR1 plate are fitted to the whole-filter
+# impulse response at tt (f0 1021.5 kHz, bw 470.06 kHz, peak 0.649 dB, with
+# the arrays drawn for the previous fit), the CR2 plate to an earlier run of the
+# same kind, the amplifier's two-port from its operating point at code 8 and
+# the rest are estimates from the device sizes.
 PARASITICS = dict(
-    plate_r1=5.5e-15,
+    plate_r1=1.13e-15,
     plate_rf=40e-15,
-    plate_r2=3.0e-15,
+    plate_r2=1.46e-15,
     node_x=27e-15,
-    node_y=25e-15,
-    c_y_out=45e-15,
-    c_y_src=24e-15,
+    node_y=45.5e-15,
+    c_y_out=128.5e-15,
+    c_y_src=38.4e-15,
     source_gain=0.7,
 )
 
@@ -70,3 +80,29 @@ if __name__ == "__main__":
     for name in ("c1", "c2", "c3", "cr1", "cr2", "crf"):
         print(f"{name} = {getattr(d, name) * 1e15:.2f} fF")
     print(f"f0 = {fig.f0 / 1e3:.2f} kHz, bw = {fig.bw / 1e3:.2f} kHz, peak = {fig.peak_db:.3f} dB")
+
+
+def fit(drawn, f0, bw, peak_db, iterations=20):
+    """Effective gain and plate parasitics that make H(z) match a transistor run
+
+    The drawn capacitors stay as simulated. The fit moves G (the settled
+    gain in the filter differs from the static gain of the amplifier bench),
+    the capacitance on Y (the centre frequency, through the amplifier's
+    input, the least known part) and the CR1 plate (the peak).
+    """
+    names = ("gain", "node_y", "plate_r1")
+    goal = np.array([math.log(f0), math.log(bw), peak_db / 20 * math.log(10)])
+    x = np.array([drawn.gain, drawn.node_y, drawn.plate_r1])
+    scale = np.array([0.01 * drawn.gain, 1e-15, 1e-15])
+
+    def error(values):
+        fig = hz.figures(replace(drawn, **dict(zip(names, values))))
+        return np.array([math.log(fig.f0), math.log(fig.bw), fig.peak_db / 20 * math.log(10)]) - goal
+
+    for _ in range(iterations):
+        e = error(x)
+        if np.max(np.abs(e)) < 1e-5:
+            return replace(drawn, **dict(zip(names, x)))
+        jac = np.column_stack([(error(x + scale * np.eye(3)[k]) - e) for k in range(3)]) / 1.0
+        x = x - scale * np.linalg.solve(jac, e)
+    raise RuntimeError("the fit did not converge")

@@ -21,7 +21,7 @@ ARRAYS = [
     ("cr2", "Y branch CR2", 1, False),
     ("crf", "feedback branch CRf", 4, False),
     ("c2", "X to Y coupling C2", 16, False),
-    ("c1", "X between the halves, C1/2", 4, True),
+    ("c1", "X to VSS, C1", 8, False),
     ("c3", "Y between the halves, C3/2", 2, True),
 ]
 

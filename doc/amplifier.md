@@ -4,9 +4,11 @@
 
 The amplifier is the fully differential voltage combiner of the reference paper (Serra, Paulino and Goes, "A Switched-Capacitor Band-Pass Biquad Filter Using a Simple Quasi-unity Gain Amplifier", Section 5). Each side has a PMOS source follower (XFP, XFN) whose well is tied to the output, fed by a PMOS current source (XSP, XSN). A PMOS common-source pair (XPP, XPN) with its own tail source on each side takes the same inputs. Its sources are joined by triode PMOS degeneration, and NMOS mirrors (XMP to XOP, XMN to XON) fold each pair drain current into the follower output of the same side. A rising input lowers the current that the mirror pulls from the output, so the follower current and its gate-source voltage rise and the gain exceeds 1 (G = 1 + k Gm / gm_follower, less the output conductance losses).
 
-The degeneration is one fixed device (XDF, gate on VBD) and four trim devices (XD0 to XD3). A static inverter per trim pin pulls the gate of its device to VSS when the pin is high, so the gate drive of a trim device is the pair source voltage and never the supply. TRIM3 is the most significant bit.
+The degeneration is one fixed device (XDF, gate on VBD) and four trim devices (XD0 to XD3). A static inverter per trim pin pulls the gate of its device to VSS when the pin is high, so the gate drive of a trim device is the pair source voltage and never the supply. TRIM3 is the most significant bit. The wells of the five degeneration devices sit on node DW, which two rhigh resistors (about 200 kOhm each) hold at the common mode of the pair sources. With the wells on VDD the triode conductance followed the small signal-dependent drop of that common mode and compressed G by about 1 %.
 
-The bias block mirrors the bench current into VBP, the gate of every amplifier current source (one unit is 10 uA). VBD comes from a replica loop whose top node copies the pair source. The loop sets VBD so that a copy of XDF drops the difference of the gate-source voltages of two pair-like devices (one four times wider) at 5 uA, which ties the fixed degeneration conductance to a pair transconductance. VCMI is a scaled copy of VDD less a follower gate-source voltage, decoupled by 1.45 pF of cap_cmim against the CR2 charge.
+The pair wells are on VDD. The body effect lifts the pair source to about 0.8 V at every corner, which gives the degeneration devices enough overdrive to stay well away from weak inversion, where a triode device turns expansive.
+
+The bias block mirrors the bench current into VBP, the gate of every amplifier current source (one unit is 10 uA). VBD comes from a replica loop whose top node copies the pair source. The loop sets VBD so that a copy of XDF drops the difference of the gate-source voltages of two pair-like devices (one four times wider) at 5 uA, which ties the fixed degeneration conductance to a weak-inversion gm and makes G track the follower transconductance. VCMI is 0.46 of the difference between VDD and the gate-source voltage of a follower replica (XCD), decoupled by 1.45 pF of cap_cmim against the CR2 charge. The output common mode is VCMI plus a follower gate-source voltage, which this divider holds near 0.8 V at every corner.
 
 The core is the amplifier and the bias together, and is the block that is drawn.
 
@@ -21,42 +23,50 @@ The core is the amplifier and the bias together, and is the block that is drawn.
 
 ## Operating point
 
+All figures are from the schematic at trim code 8.
+
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| Follower current (uA) | 122 | 108 | 135 |
-| Fold output current (uA) | 142 | 121 | 160 |
-| Pair current (uA) | 44 | 39 | 50 |
-| VCMI (V) | 0.192 | 0.151 | 0.232 |
-| VBD (V) | 0.090 | 0.072 | 0.106 |
-| Output common mode (V) | 0.70 | 0.71 | 0.67 |
-| Output conductance per side (mS) | 1.61 | 1.64 | 1.58 |
-| Amplifier supply current (uA) | 617 | 535 | 689 |
-| Bias power with the bench current (uW) | 46 | 36 | 58 |
+| Follower current (uA) | 148 | 134 | 160 |
+| Fold output current (uA) | 210 | 179 | 235 |
+| Pair current (uA) | 33 | 29 | 37 |
+| VCMI (V) | 0.347 | 0.273 | 0.421 |
+| VBD (V) | 0.148 | 0.096 | 0.210 |
+| Output common mode (V) | 0.805 | 0.793 | 0.801 |
+| Output swing at +-200 mV input (V) | 0.673 to 0.933 | 0.662 to 0.919 | 0.668 to 0.929 |
+| Output conductance per side (mS) | 2.40 | 2.51 | 2.27 |
+| Amplifier supply current (uA) | 781 | 684 | 862 |
+| Bias power with the bench current (uW) | 47 | 38 | 57 |
 
-At the typical corner the follower Cgs seen from the input is 45 fF (input to output) and the pair Cgs is 24 fF (input to pair source), both from the operating point at code 8.
+The follower runs at a gm/ID near 15 and the pair near 24. At the typical corner the follower Cgs seen from the input is 129 fF (input to output) and the pair Cgs is 38 fF (input to pair source), both from the operating point at code 8. Use these for the two-port in H(z), never their sum as a grounded capacitance.
+
+At +-200 mV of input the follower current swings by 46 % of its bias and the fold current by 37 % (code 8, typical), and by 57 % and 50 % at code 15 at the slow corner. Both bias currents are therefore about two to three times the signal current, short of the factor of three in the architecture, section Budgets.
+
+### Current budget
+
+The amplifier may draw up to 800 uA at the typical corner, which keeps the filter near 1.25 mW with the clock generator (0.11 mW) and the bias (0.05 mW). Per side it is split as follows.
+
+| Branch | Units | Current at tt (uA) |
+|---|---|---|
+| Follower source XSP (follower and fold) | 35 | 357 |
+| Tail source XTP | 3.2 | 33 |
+| Both sides | | 781 |
 
 ## Headroom
 
-The table gives, for every saturated device, the smallest drain-source voltage over a differential input of +-200 mV (100 mV per side, the outputs swing G times that), the model's saturation voltage and the margin between them. It was simulated on the core at trim code 8 with the input common mode at 0.16 V (slow), 0.20 V (tt) and 0.24 V (fast), the grid points nearest to VCMI. The fold diodes are listed for their drain voltage only, because a diode cannot leave saturation.
+The rule is that every saturated device keeps a drain-source voltage of at least 0.1 V at full swing (+-200 mV differential input, so about +-130 mV on each output) and stays in saturation. For a weak-inversion current source about 0.1 V is enough, so no margin beyond the saturation voltage is added. The CRf switch adds a bound of its own, because at the slow corner it is under 700 Ohm only for node voltages of about 0.66 V and higher.
 
-| Device | slow: V / Vdsat / margin | tt | fast |
+| Device | slow | tt | fast |
 |---|---|---|---|
-| Follower source XSP/XSN | 0.22 / 0.13 / +0.09 | 0.36 / 0.15 / +0.21 | 0.52 / 0.18 / +0.34 |
-| Follower XFP/XFN | 0.59 / 0.13 / +0.46 | 0.57 / 0.15 / +0.42 | 0.54 / 0.18 / +0.36 |
-| Tail XTP/XTN | 0.35 / 0.13 / +0.22 | 0.50 / 0.15 / +0.35 | 0.66 / 0.18 / +0.49 |
-| Pair XPP/XPN | 0.18 / 0.13 / +0.05 | 0.21 / 0.15 / +0.07 | 0.24 / 0.17 / +0.07 |
-| Fold diode XMP/XMN | 0.35 | 0.29 | 0.22 |
-| Fold output XOP/XON | 0.59 / 0.12 / +0.46 | 0.57 / 0.14 / +0.43 | 0.54 / 0.17 / +0.37 |
+| Follower source XSP/XSN (VDD to top of swing) | 0.16 | 0.27 | 0.39 |
+| Tail XTP/XTN | 0.24 | 0.35 | 0.47 |
+| Pair XPP/XPN | 0.26 | 0.33 | 0.40 |
+| Follower and fold output XFP, XOP (bottom of swing) | 0.66 | 0.67 | 0.67 |
+| Fold diode XMP/XMN, highest drain voltage | 0.44 | 0.38 | 0.31 |
 
-The pair sets the bottom of the VCMI window and the follower current source sets the top. With 0.1 V of margin on both, the window is:
+The values are the smallest drain-source voltages in volts over the sweep at code 8, from the linearity testbench. At the slow corner the device headroom alone allows VCMI from about 0.11 V (pair) to about 0.33 V (follower source). The CRf switch needs the bottom of the output swing at 0.66 V or higher, which moves the lower bound to about 0.27 V, and VCMI sits there.
 
-| Corner | Lowest VCMI (pair) | Highest VCMI (follower source) | VCMI |
-|---|---|---|---|
-| slow | 0.22 V | 0.14 V | 0.151 V |
-| tt | 0.24 V | 0.28 V | 0.192 V |
-| fast | 0.28 V | above 0.34 V | 0.232 V |
-
-The window does not close at the slow corner with 0.1 V on every device. It is 0.08 V short, and the pair is the device that loses margin at every corner, because the fold diode puts its drain 0.3 V to 0.35 V above VSS. VCMI sits low in the window to favour the follower source, whose margin sets the linearity. The PMOS followers are kept, because the NMOS mirror image brings back the follower body effect and moves the output away from the PMOS switch levels.
+Note that XSP is in saturation at 0.16 V but its output conductance doubles from the middle to the top of the swing at the slow corner (from about 100 uS to 200 uS per side at code 15). This is the largest remaining nonlinearity at the slow corner. A lower density or a longer channel helps little in this model at -20 C and adds drain capacitance to the output.
 
 ## Trim
 
@@ -64,45 +74,51 @@ G at zero input, from the linearity testbench:
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 1.2400 | 1.2649 | 1.2085 |
-| 1 | 1.2508 | 1.2755 | 1.2189 |
-| 2 | 1.2619 | 1.2869 | 1.2293 |
-| 3 | 1.2722 | 1.2971 | 1.2393 |
-| 4 | 1.2840 | 1.3095 | 1.2502 |
-| 5 | 1.2939 | 1.3192 | 1.2597 |
-| 6 | 1.3041 | 1.3296 | 1.2694 |
-| 7 | 1.3135 | 1.3389 | 1.2786 |
-| 8 | 1.3188 | 1.3447 | 1.2831 |
-| 9 | 1.3279 | 1.3537 | 1.2920 |
-| 10 | 1.3374 | 1.3633 | 1.3010 |
-| 11 | 1.3462 | 1.3719 | 1.3096 |
-| 12 | 1.3563 | 1.3824 | 1.3190 |
-| 13 | 1.3647 | 1.3906 | 1.3273 |
-| 14 | 1.3735 | 1.3994 | 1.3356 |
-| 15 | 1.3816 | 1.4073 | 1.3436 |
+| 0 | 1.2373 | 1.2287 | 1.2394 |
+| 1 | 1.2454 | 1.2360 | 1.2480 |
+| 2 | 1.2537 | 1.2438 | 1.2567 |
+| 3 | 1.2617 | 1.2510 | 1.2651 |
+| 4 | 1.2697 | 1.2582 | 1.2737 |
+| 5 | 1.2774 | 1.2653 | 1.2819 |
+| 6 | 1.2854 | 1.2727 | 1.2902 |
+| 7 | 1.2930 | 1.2796 | 1.2982 |
+| 8 | 1.3010 | 1.2873 | 1.3066 |
+| 9 | 1.3084 | 1.2941 | 1.3144 |
+| 10 | 1.3161 | 1.3013 | 1.3224 |
+| 11 | 1.3234 | 1.3079 | 1.3300 |
+| 12 | 1.3307 | 1.3146 | 1.3379 |
+| 13 | 1.3379 | 1.3211 | 1.3454 |
+| 14 | 1.3452 | 1.3280 | 1.3530 |
+| 15 | 1.3522 | 1.3344 | 1.3603 |
 
-G at code 8 moves +2.0 % at slow and -2.7 % at fast against tt. G rises with every code at every corner. The trim widths were fitted to the G(code) curve at tt. The curve compresses by about 20 % from code 0 to code 15, because the pair transconductance is only about five times the degeneration conductance, so no set of four widths gives equal steps.
+G at code 8 moves -1.05 % at slow and +0.43 % at fast against tt. G rises with every code at every corner, and the largest step is 0.67 % (tt), 0.63 % (slow) and 0.70 % (fast). The trim widths were fitted to equal steps of G at the typical corner. Against code 8 the span is -4.9 % to +3.9 % at tt, -4.6 % to +3.7 % at slow and -5.1 % to +4.1 % at fast.
+
+Because the trim is binary, the LSB step is the same conductance at every code, while the relative step of G falls as G grows. The steps therefore fall from about 0.66 % at code 0 to 0.52 % at code 15 (tt), and a wider span would push the largest step past 0.7 % at the fast corner. With code 8 eight steps above code 0 and seven below code 15, the upward span is the short one.
 
 ## Results
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| deviation_pct (codes 0, 8, 15) | 4.47 | 7.57 | 2.50 | 2.0 |
-| deviation at code 0, 8, 15 | 0.44, 2.28, 4.47 | 1.24, 4.88, 7.57 | 1.13, 0.87, 2.50 | |
-| g_step_max_pct | 0.93 | 0.95 | 0.87 | 0.7 |
-| Trim span against code 8 (%) | -5.97, +4.76 | -5.94, +4.66 | -5.81, +4.72 | -5, +5 |
-| error_pct | 0.24 | 1.01 | 0.12 | 0.1 |
-| Output step (mV) | 261 | 265 | 256 | |
+| G at code 8 | 1.3010 | 1.2873 | 1.3066 | 1.30 within 4 % |
+| deviation_pct (codes 0, 8, 15) | 0.70 | 2.37 | 0.43 | 2.0 |
+| deviation at code 0, 8, 15 | 0.70, 0.60, 0.63 | 1.73, 1.87, 2.37 | 0.43, 0.30, 0.14 | |
+| g_step_max_pct | 0.67 | 0.63 | 0.70 | 0.7 |
+| Trim span against code 8 (%) | -4.89, +3.94 | -4.55, +3.66 | -5.14, +4.11 | -5, +5 |
+| error_pct | 0.029 | 0.060 | 0.010 | 0.1 |
+| Output step (mV) | 260 | 256 | 261 | |
+| Output conductance (mS) | 2.40 | 2.51 | 2.27 | 1.5 |
 
-The incremental gain is compressive at high codes. The pair current swings by about half of its bias at full input, because the fold signal current (G minus the output conductance loss, times gm_follower and the input) is about half of the fold bias within the current budget.
+The gain deviation misses the specification's 2 % at the slow corner for codes above about 10, where G is highest. With ideal current sources in place of XSP and XSN the slow corner gives 0.14 %, 0.27 % and 0.49 % at codes 0, 8 and 15, so the follower source output conductance near the top of the swing accounts for the excess. The weak-inversion follower partly offsets it, because its own nonlinearity is expansive while the source, the pair and the degeneration compress.
 
-At the slow corner settling is limited by the CRf switch. The negative output falls to 0.58 V, where the PMOS of the switch reaches 2 kOhm, so CRf charges with a time constant near 2 ns.
+Settling meets the specification's 0.1 % at every corner. The output stays at or above 0.66 V at the slow corner, where the CRf switch conducts.
 
 ## Testbenches
 
 | Testbench | What it does | Figures |
 |---|---|---|
-| benches/linearity.sp | Core with its own bias, inputs at VCMI through 1 kOhm per side, 0.5 pF per output. A DC sweep of +-200 mV at codes 0, 8 and 15, and G at every code. | deviation_pct, g_code0 to g_code15, g_step_max_pct, g_span_low_pct, g_span_high_pct, gout_ms, supply and bias figures, follower_cgs_ff, pair_cgs_ff |
+| benches/linearity.sp | Core with its own bias, inputs at VCMI through 1 kOhm per side, 0.5 pF per output. A DC sweep of +-200 mV at codes 0, 8 and 15, the smallest drain-source voltages at code 8, and G at every code. | deviation_pct, g_code0 to g_code15, g_step_max_pct, g_span_low_pct, g_span_high_pct, gout_ms, headroom_source_v, headroom_tail_v, headroom_pair_v, out_min_v, out_max_v, fold_diode_max_v, supply and bias figures, follower_cgs_ff, pair_cgs_ff |
 | benches/settle.sp | Core driving the CRf branch, the load branch (a copy of CR1) and 0.1 pF of wiring per side, clocked by the clock generator from a 100 MHz bench clock. The CR2 branches toggle on the inputs. A 200 mV step centred on the phase 1 edge, through 1 kOhm, meets CRf returning from X with -100 mV differential. | error_pct, output_step_mv |
 
-The settling testbench takes the end of the phase where P1 starts to fall (95 % of VDD), before the switch edge kicks the output. It runs again with the clock held high from the middle of that phase, and compares against the output 40 ns later. Each testbench empties the plot list before every analysis, so a failed analysis cannot reuse old vectors.
+The settling testbench takes the end of the phase where P1 starts to fall (95 % of VDD), before the switch edge kicks the output. It runs again with the clock held high from the middle of that phase, and compares against the output 40 ns later. A 1 TOhm shunt on every node gives the switched plates a DC path, because the operating point failed at the slow corner without it. Each testbench empties the plot list before every analysis, so a failed analysis cannot reuse old vectors.
+
+Mismatch samples have not been run on this core.

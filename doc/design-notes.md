@@ -1,0 +1,48 @@
+# Design notes
+
+Each design failure met while building the filter, with its cause and fix. Figures name the run that produced them.
+
+## Switches and clock
+
+- A 28 um single-finger PMOS conducted like a 2 um one (CRf switch at 6.5 kOhm at slow, `switch_ron` bench). The kit's lv MOS models stop scaling with width above about 12 um a finger. The transmission gate and the clock drivers are split into an odd number of fingers of at most 5 um, which brought the CRf switch to 459 Ohm at slow.
+- The first clock generator (NOR core, P1B from one large inverter on the NOR output, P1 through two inverters) gave a 385 ps gap and 104 ps of P1 to P1B skew at tt (`clock` bench). The core is now a NAND pair, and each phase has a held-on pass gate ahead of its NMOS-line driver where the PMOS line has an inverter, so both lines are two stages from the NAND.
+- That version gave a 109 ps P1 fall at slow, with P1B falling 55 ps after P1 rose. The pass NMOS was narrowed to 1.5 um, the middle inverter PMOS widened to 12 um and the NAND enlarged to 4/3 um (skew 13 ps).
+- The larger devices pushed the gap to 390 ps at slow. The feedback-chain inverters were widened to 1/2 um (338 ps at slow, 168 ps at fast).
+- The inverter-delay table used a 1 ns half-period, too short for 200 fF loads to reach 90 %, so `scripts/tables.py` failed. The half-period is now 4 ns.
+- Bench sources named s... and p... were read by ngspice as switches and coupled lines. Every bench source is named v....
+
+## Amplifier and bias
+
+- The fold mirror at L = 0.25 um delivered 5.4 times instead of 3 times, because its output drain sits 0.4 V above the diode, and starved the follower to 35 uA. It is now L = 0.5 um with a width ratio of 2.5.
+- The follower at L = 0.13 um gave G of only 0.87, because its output conductance ate the gain. It is now L = 0.25 um.
+- The fixed degeneration device with its gate at VCMI sat in weak inversion, so G fell below 1 and was 3 to 13 % expansive. A replica loop now drives VBD to about 0.09 V.
+- The VBD loop railed at 0.03 V with a 1 um replica device. The replica is 4 um and the amplifier's fixed device 6.5 um.
+- The bias sink drain sat 0.36 V above its reference and gave 16 % extra current (778 uA in all). The sink was narrowed to 3.4 um.
+- The fold mirror at L = 1 um had a 1.2 ns pole and a 0.41 % settling error. It is L = 0.5 um.
+- Binary trim widths gave a 1.2 % step between codes 7 and 8. The widths are fitted on G(code), which still leaves 0.93 % (`linearity` bench at tt), because the pair transconductance is only about five times the degeneration conductance.
+- A plain divider of VDD for VCMI raised G by 5 % and the slow-corner deviation to 12 %. VCMI is again referenced to a PMOS diode.
+- In the settle bench, a fixed step time landed before P1 at slow, and the output sampled at half of P1's fall included a 4 mV switch kick. The step is timed from the measured P1 edge and the output is read at 95 % of P1 on its fall.
+
+## Filter
+
+- The capacitor arrays were first one cell file holding six subcircuits, which the sign-off tool refused as a cell ("no .subckt caps"). The benches now include cells/caps.spice like the other levels above the leaf blocks.
+- The first whole-filter impulse run (tt, `response` deck with a 3 us lead-in) failed its own baseline check: the output still rang with 1.6 mV against a 5.6 mV response. X and Y float at the operating point, so the run started them from ground, and the common mode swept the amplifier far from its window, where the differential loop briefly rang up. X and Y now start from an initial condition near their common modes, which leaves 8 uV of ringing after 2 us.
+- With C1 between the halves, X has almost no common-mode capacitance to ground in phase 1, when it floats. X then swung between 0.82 V and 0.65 V every cycle and took Y from 0.195 V in phase 1 to 0.026 V in phase 2, far below the amplifier's input window (tt, whole-filter transient). C1 is now a grounded capacitor on each side, which costs about 1.2 pF of area and keeps the ripple small.
+- A whole-filter run of 8 us took 16 minutes with reltol = 1e-4. With the default reltol, KLU and a bench-clocked next stage (a second clock generator is not needed to load the output) it takes about 6.5 minutes.
+- ngspice's wrdata with its default digits wrote equal times near 8 us, which the post script refuses. The decks set numdgt = 12 before writing.
+
+## Amplifier, second cut
+
+- The first cut missed settling at slow (1.01 %), linearity at every corner but fast (4.5 % at tt, 7.6 % at slow) and the trim step (0.93 %). At slow the negative output fell to 0.58 V during the settle step, where the CRf switch is about 2 kOhm, so CRf charged with a 2 ns time constant. The second cut raises VCMI (0.27 V at slow, 0.35 V at tt, 0.42 V at fast) so that the output common mode sits near 0.8 V at every corner, and raises the amplifier current to 781 uA at tt against the 1.5 mW limit of the whole filter.
+- Triode degeneration near threshold turned expansive. The pair wells moved to VDD, which lifts the pair source with the body effect.
+- The degeneration conductance followed the pair-source common mode, which drops with signal, and cost about 1.1 % of compression. The degeneration wells sit on that common mode through two 200 kOhm rhigh resistors.
+- Trim devices at L = 4 um left a slow distributed-RC tail in settling (0.073 % at slow). The two large trim devices are L = 2 um (0.047 %).
+- The least significant trim device at L = 2 um hit the 0.15 um minimum width and made steps of 0.9 %. It is L = 4 um.
+- A fold mirror at L = 0.7 um lowered the mirror pole and took settling to 0.33 %. It stays at L = 0.5 um.
+- A follower at a gm/ID of 9 made the gain compressive (-1.8 % at tt, -3.7 % at slow). The follower runs near a gm/ID of 15, whose expansion partly cancels the compression of the pair, the degeneration and the current source. The linearity miss left at slow (code 15) comes from the follower current source, whose output conductance doubles at the top of the swing.
+
+## Switches, second cut
+
+- With the output common mode at 0.8 V and X at 0.75 V, the CRf switch (NMOS 2 um, PMOS 28 um) reached 818 Ohm at slow over X's +-0.1 V window (`switch_ron` bench). Its PMOS is 40 um in nine fingers (573 Ohm at slow), which the clock generator still drives with 89 ps edges at slow.
+- VCMI at 0.27 V to 0.42 V took the CR2 switches (0.5 um NMOS) to 19 kOhm at the top of their window at slow. Their NMOS is 1 um (7.9 kOhm). The CR1 switch on X got a 4 um PMOS for the same reason (5.7 kOhm at slow, 11.5 kOhm before).
+- The whole-filter operating point at slow failed (gmin and source stepping failed, singular matrix on the follower gate), because X, Y and the switched plates touch only capacitors and open switches. Every node has a 1 TOhm shunt to ground (`rshunt` in the sign-off configuration), a time constant of seconds.
