@@ -19,7 +19,7 @@ XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 biquad
 .control
 set num_threads=1
 save i(VDD) v(vdd)
-tran 20p 3u 0 50p
+tran 20p 3u 0 200p
 let supply = -i(VDD) * v(vdd)
 meas tran total_w avg supply from=2u to=3u
 let total_mw = total_w * 1e3

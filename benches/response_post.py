@@ -253,23 +253,28 @@ def measure(path):
     return analyse(record["time"], record["vout"], record["vin"], record["p1"])
 
 
-def main(arguments):
+def command_line(arguments, program, default_name, figures_of):
+    """Print the figures of one run file, or a plain message and exit 1"""
     if len(arguments) > 1:
-        print("usage: response_post.py [FILE]", file=sys.stderr)
+        print(f"usage: {program} [FILE]", file=sys.stderr)
         return 2
 
     # signoff starts a post script in the project root and names the run folder
-    default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "response.dat")
+    default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_name)
     path = arguments[0] if arguments else default
 
     try:
-        figures = measure(path)
+        figures = figures_of(path)
     except MeasurementError as error:
-        print(f"response_post: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {round(value, 4) + 0.0:.4f}")
     return 0
+
+
+def main(arguments):
+    return command_line(arguments, "response_post", "response.dat", measure)
 
 
 if __name__ == "__main__":

@@ -18,11 +18,14 @@ IBIAS vdd ibias 10u
 VCLK clksrc 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 RCLK clksrc clk 50
 
-* static trim pins
-VT0 t0src 0 {vdd*bit0}
-VT1 t1src 0 {vdd*bit1}
-VT2 t2src 0 {vdd*bit2}
-VT3 t3src 0 {vdd*bit3}
+* trim pins, static from 1.5 us on
+* The lead-in starts at code 0, where G is lowest and the filter's Q with it,
+* so that the ring from the start-up state dies out faster. The code under
+* test is applied at 1.5 us, long before anything is measured.
+VT0 t0src 0 PWL(0 0 1.5u 0 1.5001u {vdd*bit0})
+VT1 t1src 0 PWL(0 0 1.5u 0 1.5001u {vdd*bit1})
+VT2 t2src 0 PWL(0 0 1.5u 0 1.5001u {vdd*bit2})
+VT3 t3src 0 PWL(0 0 1.5u 0 1.5001u {vdd*bit3})
 RT0 t0src trim0 1k
 RT1 t1src trim1 1k
 RT2 t2src trim2 1k
@@ -40,5 +43,6 @@ RL2B l2bsrc lp2b 50
 XLOAD vddl 0 outp outn lp1 lp1b lp2 lp2b nextstage
 
 * start X and Y near their common modes, since both float at the
-* operating point and would otherwise start from ground
-.ic v(xdut.xp)=0.7 v(xdut.xn)=0.7 v(xdut.yp)=0.2 v(xdut.yn)=0.2
+* operating point and would otherwise start from ground. Y follows VCMI,
+* which moves with the supply (0.27 V at 1.08 V, 0.42 V at 1.32 V).
+.ic v(xdut.xp)=0.75 v(xdut.xn)=0.75 v(xdut.yp)={0.35+0.6*(vdd-1.2)} v(xdut.yn)={0.35+0.6*(vdd-1.2)}

@@ -19,7 +19,7 @@ XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 biquad
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn)
-tran 20p 5u 0 50p
+tran 20p 5u 0 200p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)

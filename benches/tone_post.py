@@ -2,7 +2,6 @@
 # Pilot-tone gain
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from response_post import MeasurementError, read_wrdata, sample_phase1
+from response_post import MeasurementError, command_line, read_wrdata, sample_phase1
 
 PILOT_HZ = 1e6
 WINDOW_S = (3e-6, 5e-6)
@@ -46,18 +45,14 @@ def analyse(time, vout, vin, p1, window=WINDOW_S, frequency=PILOT_HZ):
     return {"gain_db": 20 * math.log10(a_out / a_in), "input_mv": 1e3 * a_in}
 
 
+def measure(path):
+    """Figures of the wrdata file at path"""
+    record = read_wrdata(path)
+    return analyse(record["time"], record["vout"], record["vin"], record["p1"])
+
+
 def main(arguments):
-    default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tone.dat")
-    path = arguments[0] if arguments else default
-    try:
-        record = read_wrdata(path)
-        figures = analyse(record["time"], record["vout"], record["vin"], record["p1"])
-    except MeasurementError as error:
-        print(f"tone_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command_line(arguments, "tone_post", "tone.dat", measure)
 
 
 if __name__ == "__main__":

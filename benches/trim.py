@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import response_post
-import trim as trim_map
+import trim_map
 
 DECK = ROOT / "benches" / "response.sp"
 DEFAULT_CODE = trim_map.DEFAULT_CODE
@@ -79,10 +79,14 @@ def main():
         bandwidth = untrimmed["bw_khz"] * 1e3
         print(f"trim: untrimmed bandwidth {untrimmed['bw_khz']:.2f} kHz", flush=True)
 
-        # map the bandwidth to a code and measure again
+        # map the bandwidth to a code and measure again, unless it is the same code
         code = trim_map.code_for(bandwidth)
         print(f"trim: code {code}", flush=True)
-        trimmed = simulate(code, work / "trimmed", header, netlist)
+        if code == DEFAULT_CODE:
+            print("trim: the default code stands, so the untrimmed run is the trimmed one", flush=True)
+            trimmed = untrimmed
+        else:
+            trimmed = simulate(code, work / "trimmed", header, netlist)
     except (BenchError, response_post.MeasurementError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -33,8 +33,9 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
    * - At ss, 1.08 V, -20 C a transmission gate at mid-rail runs at about
        34 kOhm and CR1 is 6.6 % short of charge.
      - serious
-     - Every switched node within about 0.35 V of a rail: input 0.25 V, X and
-       the output near 0.8 V, Y and VCMI near 0.2 V.
+     - Every switched node within reach of a conducting device: input 0.25 V,
+       X near 0.75 V and the output near 0.8 V (PMOS), Y and VCMI at 0.27 V
+       to 0.42 V over the corners (NMOS, sized for the top of that range).
      - ``switch_ron`` bench (row ``crf_switch_ron``), and the
        ``centre_frequency`` and ``peak_gain`` rows at slow.
    * - Stability and rejection judged at the default code fail at G +4.1 % and
@@ -77,7 +78,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
    * - An impulse near t = 0 meets unsettled common modes and offset ringing
        and shifts the peak by 3 dB.
      - serious
-     - A 3 us lead-in, and the post script fails a baseline that is not flat.
+     - A 2.5 us lead-in from an initial condition near the common modes of X
+       and Y, and the post script fails a baseline that is not flat.
      - ``tests/test_response_post.py`` (drifting baseline and slow ramp fail).
    * - A 5 mV output offset against a 31 mV response peak moves the
        bandwidth to 384 kHz.
@@ -98,8 +100,11 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
    * - With every capacitor between the halves, X and Y have no common-mode
        path and drift over microseconds.
      - serious
-     - One toggle capacitor on each side with its bottom plate on VSS, only C1
-       and C3 between the halves.
+     - One toggle capacitor on each side with its bottom plate on VSS. C1 is
+       also a grounded capacitor on each side, because with C1 between the
+       halves X floats in phase 1 and a 170 mV common-mode ripple took Y out
+       of the amplifier's input window every phase 2. Only C3 sits between
+       the halves.
      - ``tone`` bench prints ``x_cm_v`` and ``y_cm_v`` after its lead-in.
    * - The trim bench chose codes with the G of every code at the same corner
        and sample, which no user has. Two chips reading the same untrimmed
@@ -108,7 +113,7 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - One fixed map whose only input is the bandwidth measured at code 8,
        built from the typical G(code) and the model's bandwidth against G,
        used at every corner and sample.
-     - ``model/trim.py``, ``tests/test_trim_map.py``, the ``trim`` bench
+     - ``model/trim_map.py``, ``tests/test_trim_map.py``, the ``trim`` bench
        (rows ``bandwidth`` and ``bandwidth_mismatch``).
    * - No configuration checked the drawn core's DRC and LVS, so a broken
        layout could land with the schematic still simulated.

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-import trim
+import trim_map as trim
 from gain_codes import GAIN_BY_CODE
 
 

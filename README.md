@@ -39,7 +39,7 @@ RESULTS_TABLE
 
 ## Trim
 
-G rises with the code. Measure the -3 dB bandwidth at code 8, then set the code that `model/trim.py` gives for that bandwidth (`code_for`). The map has no other input. It takes G(code) at the typical corner from `model/gain_codes.py` and the bandwidth against G from the charge-conservation model. A bandwidth above 500 kHz means G is low and the code goes up.
+G rises with the code. Measure the -3 dB bandwidth at code 8, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. It takes G(code) at the typical corner from `model/gain_codes.py` and the bandwidth against G from the charge-conservation model. A bandwidth above 500 kHz means G is low and the code goes up.
 
 ## Using it
 

@@ -28,7 +28,7 @@ Each design failure met while building the filter, with its cause and fix. Figur
 - The capacitor arrays were first one cell file holding six subcircuits, which the sign-off tool refused as a cell ("no .subckt caps"). The benches now include cells/caps.spice like the other levels above the leaf blocks.
 - The first whole-filter impulse run (tt, `response` deck with a 3 us lead-in) failed its own baseline check: the output still rang with 1.6 mV against a 5.6 mV response. X and Y float at the operating point, so the run started them from ground, and the common mode swept the amplifier far from its window, where the differential loop briefly rang up. X and Y now start from an initial condition near their common modes, which leaves 8 uV of ringing after 2 us.
 - With C1 between the halves, X has almost no common-mode capacitance to ground in phase 1, when it floats. X then swung between 0.82 V and 0.65 V every cycle and took Y from 0.195 V in phase 1 to 0.026 V in phase 2, far below the amplifier's input window (tt, whole-filter transient). C1 is now a grounded capacitor on each side, which costs about 1.2 pF of area and keeps the ripple small.
-- A whole-filter run of 8 us took 16 minutes with reltol = 1e-4. With the default reltol, KLU and a bench-clocked next stage (a second clock generator is not needed to load the output) it takes about 6.5 minutes.
+- A whole-filter run of 8 us took 16 minutes with reltol = 1e-4. With the default reltol, KLU and a bench-clocked next stage (a second clock generator is not needed to load the output) it takes about 6.5 minutes. A largest time step of 200 ps instead of 50 ps cut it by another third and moved the figures of the typical impulse response by less than 0.05 % (f0 1002.43 kHz against 1002.40 kHz, bandwidth 513.44 kHz against 513.60 kHz, peak -0.274 dB against -0.277 dB).
 - ngspice's wrdata with its default digits wrote equal times near 8 us, which the post script refuses. The decks set numdgt = 12 before writing.
 
 ## Amplifier, second cut
@@ -46,3 +46,7 @@ Each design failure met while building the filter, with its cause and fix. Figur
 - With the output common mode at 0.8 V and X at 0.75 V, the CRf switch (NMOS 2 um, PMOS 28 um) reached 818 Ohm at slow over X's +-0.1 V window (`switch_ron` bench). Its PMOS is 40 um in nine fingers (573 Ohm at slow), which the clock generator still drives with 89 ps edges at slow.
 - VCMI at 0.27 V to 0.42 V took the CR2 switches (0.5 um NMOS) to 19 kOhm at the top of their window at slow. Their NMOS is 1 um (7.9 kOhm). The CR1 switch on X got a 4 um PMOS for the same reason (5.7 kOhm at slow, 11.5 kOhm before).
 - The whole-filter operating point at slow failed (gmin and source stepping failed, singular matrix on the follower gate), because X, Y and the switched plates touch only capacitors and open switches. Every node has a 1 TOhm shunt to ground (`rshunt` in the sign-off configuration), a time constant of seconds.
+
+## Mismatch samples
+
+- In the first whole sign-off run, six of the eight mismatch samples at tt failed the impulse bench's own baseline check (0.29 mV to 0.55 mV of movement against a 9.4 mV response, 3 % allowed). A sample starts from the symmetric initial condition several millivolts away from its own output offset, and rings out over microseconds, and the initial condition of Y (0.2 V) was 0.15 V below VCMI. Y now starts at a supply-dependent estimate of VCMI, and the lead-in is 3.5 us instead of 2.5 us.
