@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all setup build tables caps gains test response sim crossings signoff check clean
+.PHONY: all setup build tables caps gains test response sim crossings plot signoff check clean
 
 all: build
 
@@ -47,6 +47,11 @@ sim: setup
 # every bench at the crossings of the ranges, outside CI
 crossings: setup
 	$(RUN) $(PYTHON) scripts/crossings.py
+
+# datasheet plot from the typical trimmed run of the last sign-off
+plot: setup
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_response.py build/signoff/biquad/spec/trim/tt doc/response_tt.png
 
 # every configuration, whole
 signoff: setup

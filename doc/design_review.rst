@@ -125,5 +125,9 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        with worst-case capacitors were never run. 1 fF on CR2 moves f0 by
        1.4 %.
      - serious
-     - These crossings join the runs outside CI before the corners are closed.
-     - Not run yet: the corners are not closed. Listed in ``signoff/pending``.
+     - These crossings join the runs outside CI (``make crossings``), with
+       ss at 85 C and ff at -20 C and 1.08 V.
+     - ``crossings/crossings.toml``, results in ``doc/design-notes.md``. f0 held
+       within 1 % at every crossing. The misses found there (G too low when
+       hot at low supply, settling at ff with worst-case passives, linearity
+       at ss) are listed in ``signoff/pending``.

@@ -22,9 +22,14 @@ import response_post
 
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: plot_response.py RESPONSE_DAT OUTPUT_PNG", file=sys.stderr)
+        print("usage: plot_response.py TRIM_RUN_FOLDER OUTPUT_PNG", file=sys.stderr)
         return 2
-    source, target = Path(arguments[0]), Path(arguments[1])
+    folder, target = Path(arguments[0]), Path(arguments[1])
+
+    # the trimmed run, or the untrimmed one where the default code stood
+    source = folder / "trimmed" / "response.dat"
+    if not source.exists():
+        source = folder / "untrimmed" / "response.dat"
 
     # sample the transistor run and form its impulse response
     record = response_post.read_wrdata(source)

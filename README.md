@@ -22,9 +22,35 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn yet) and names the run that made it. `signoff/pending` lists every row that is not met yet, with its value and reason.
+Every figure below comes from the transistor schematic, since no block is drawn yet. All of them come from one run, `signoff run signoff/biquad.toml` on 2026-12-23 (the run that `make check` makes, report in `build/signoff/biquad/report.json`). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). The trim code comes from the map below, so the bandwidth rows judge the procedure that ships. `signoff/pending` lists every row that is not met yet, with its value and reason, and every part of the specification that is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Pilot gain at 1 MHz, code 8 | -1 to 1 dB | -0.37 | | |
+| Centre frequency after trim | 980 to 1020 kHz | 1002.5 | 1002.1 | 1005.8 |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 488.7 | 495.4 | 498.5 |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 489.9 to 505.4 | | |
+| -3 dB bandwidth at code 8 (reported) | none | 513.4 | 563.3 | 498.5 |
+| Untrimmed bandwidth spread, sigma over mean, 8 samples (reported) | none | 8.3 % | | |
+| Trim code chosen | | 9 | 11 | 8 |
+| Peak gain after trim | -1 to 1 dB | 0.21 | 0.34 | 0.02 |
+| Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.8 | 17.6 | 17.6 |
+| Impulse-response tail after trim | at most -40 dB | -60.5 | -61.4 | -61.6 |
+| Amplifier settling error | at most 0.1 % | 0.067 | 0.015 | 0.095 |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.75 | 2.73 (open) | 0.43 |
+| Supply power at 1.2 V | at most 1.5 mW | 1.10 | | |
+| CRf switch on-resistance (project row) | at most 700 Ohm | 283 | 573 | 164 |
+| Non-overlap gap, smaller (project row) | at least 150 ps | 226 | 345 | 172 |
+| Non-overlap gap, larger (project row) | at most 400 ps | 230 | 350 | 174 |
+| Slowest clock edge (project row) | at most 100 ps | 65 | 89 | 52 |
+
+The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet. The settling margin at fast is small (0.095 % against 0.1 %).
+
+![Trimmed response at tt against the H(z) model](doc/response_tt.png)
+
+The plot is written by `make plot` (`scripts/plot_response.py`) from the trimmed typical run of the sign-off above.
+
+The amplifier's gain at every code and corner, and its headroom table, are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, are in `doc/design-notes.md`.
 
 ## Ports
 

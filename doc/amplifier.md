@@ -23,7 +23,7 @@ The core is the amplifier and the bias together, and is the block that is drawn.
 
 ## Operating point
 
-All figures are from the schematic at trim code 8.
+All figures are from the schematic at trim code 8, from the `linearity` bench of `signoff run signoff/biquad.toml` on 2026-12-23.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
@@ -40,7 +40,7 @@ All figures are from the schematic at trim code 8.
 
 The follower runs at a gm/ID near 15 and the pair near 24. At the typical corner the follower Cgs seen from the input is 129 fF (input to output) and the pair Cgs is 38 fF (input to pair source), both from the operating point at code 8. Use these for the two-port in H(z), never their sum as a grounded capacitance.
 
-At +-200 mV of input the follower current swings by 46 % of its bias and the fold current by 37 % (code 8, typical), and by 57 % and 50 % at code 15 at the slow corner. Both bias currents are therefore about two to three times the signal current, short of the factor of three in the architecture, section Budgets.
+At +-200 mV of input the follower current swings by 46 % of its bias and the fold current by 37 % (code 8, typical), and by 57 % and 50 % at code 15 at the slow corner. Both bias currents are therefore about two to three times the signal current, short of the factor of three that the design aimed at.
 
 ### Current budget
 
@@ -70,7 +70,7 @@ Note that XSP is in saturation at 0.16 V but its output conductance doubles from
 
 ## Trim
 
-G at zero input, from the linearity testbench:
+G at zero input, from the `linearity` bench of the same sign-off run:
 
 | Code | tt | slow | fast |
 |---|---|---|---|
@@ -97,28 +97,14 @@ Because the trim is binary, the LSB step is the same conductance at every code, 
 
 ## Results
 
+From the `linearity` and `settle` benches of `signoff run signoff/biquad.toml` on 2026-12-23, with the capacitor arrays of that run.
+
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | G at code 8 | 1.3010 | 1.2873 | 1.3066 | 1.30 within 4 % |
-| deviation_pct (codes 0, 8, 15) | 0.70 | 2.37 | 0.43 | 2.0 |
-| deviation at code 0, 8, 15 | 0.70, 0.60, 0.63 | 1.73, 1.87, 2.37 | 0.43, 0.30, 0.14 | |
-| g_step_max_pct | 0.67 | 0.63 | 0.70 | 0.7 |
+| Gain deviation, worst of codes 0, 8, 15 (%) | 0.75 | 2.73 | 0.43 | 2.0 |
+| Gain deviation at code 0, 8, 15 (%) | 0.70, 0.69, 0.75 | 1.73, 2.13, 2.73 | 0.43, 0.30, 0.18 | |
+| Largest trim step (%) | 0.67 | 0.63 | 0.70 | 0.7 |
 | Trim span against code 8 (%) | -4.89, +3.94 | -4.55, +3.66 | -5.14, +4.11 | -5, +5 |
-| error_pct | 0.029 | 0.060 | 0.010 | 0.1 |
+| Settling error (%) | 0.067 | 0.015 | 0.095 | 0.1 |
 | Output step (mV) | 260 | 256 | 261 | |
-| Output conductance (mS) | 2.40 | 2.51 | 2.27 | 1.5 |
-
-The gain deviation misses the specification's 2 % at the slow corner for codes above about 10, where G is highest. With ideal current sources in place of XSP and XSN the slow corner gives 0.14 %, 0.27 % and 0.49 % at codes 0, 8 and 15, so the follower source output conductance near the top of the swing accounts for the excess. The weak-inversion follower partly offsets it, because its own nonlinearity is expansive while the source, the pair and the degeneration compress.
-
-Settling meets the specification's 0.1 % at every corner. The output stays at or above 0.66 V at the slow corner, where the CRf switch conducts.
-
-## Testbenches
-
-| Testbench | What it does | Figures |
-|---|---|---|
-| benches/linearity.sp | Core with its own bias, inputs at VCMI through 1 kOhm per side, 0.5 pF per output. A DC sweep of +-200 mV at codes 0, 8 and 15, the smallest drain-source voltages at code 8, and G at every code. | deviation_pct, g_code0 to g_code15, g_step_max_pct, g_span_low_pct, g_span_high_pct, gout_ms, headroom_source_v, headroom_tail_v, headroom_pair_v, out_min_v, out_max_v, fold_diode_max_v, supply and bias figures, follower_cgs_ff, pair_cgs_ff |
-| benches/settle.sp | Core driving the CRf branch, the load branch (a copy of CR1) and 0.1 pF of wiring per side, clocked by the clock generator from a 100 MHz bench clock. The CR2 branches toggle on the inputs. A 200 mV step centred on the phase 1 edge, through 1 kOhm, meets CRf returning from X with -100 mV differential. | error_pct, output_step_mv |
-
-The settling testbench takes the end of the phase where P1 starts to fall (95 % of VDD), before the switch edge kicks the output. It runs again with the clock held high from the middle of that phase, and compares against the output 40 ns later. A 1 TOhm shunt on every node gives the switched plates a DC path, because the operating point failed at the slow corner without it. Each testbench empties the plot list before every analysis, so a failed analysis cannot reuse old vectors.
-
-Mismatch samples have not been run on this core.

@@ -50,3 +50,22 @@ Each design failure met while building the filter, with its cause and fix. Figur
 ## Mismatch samples
 
 - In the first whole sign-off run, six of the eight mismatch samples at tt failed the impulse bench's own baseline check (0.29 mV to 0.55 mV of movement against a 9.4 mV response, 3 % allowed). A sample starts from the symmetric initial condition several millivolts away from its own output offset, and rings out over microseconds, and the initial condition of Y (0.2 V) was 0.15 V below VCMI. Y now starts at a supply-dependent estimate of VCMI, and the lead-in is 3.5 us instead of 2.5 us.
+
+## Crossings of the ranges
+
+`make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`). Its run on 2026-12-23 gave the figures below. The centre frequency held within 1 % at every crossing (998.7 kHz to 1010.1 kHz), and the switch and clock rows were met at every crossing.
+
+| Crossing | G at code 8 | Untrimmed bandwidth (kHz) | Trimmed bandwidth (kHz) | Peak gain (dB) | Settling (%) | Gain deviation (%) |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C | 1.253 | 690.4 | 543.8 (missed) | -0.85 | met | 1.19 |
+| ff, 1.08 V, -20 C | 1.301 | 527.2 | 500.8 | -0.06 | met | 1.51 |
+| ss, 1.08 V, 85 C | 1.230 | 753.7 | 622.4 (missed) | -2.04 (missed) | met | 2.13 (missed) |
+| ss, -20 C, best-case passives | 1.283 | 602.5 | 513.2 | -0.09 | met | 2.52 (missed) |
+| ff, 85 C, worst-case passives | 1.310 | 472.0 | 501.7 | -0.02 | 0.168 (missed) | 0.41 |
+
+- G at code 8 falls by 5.4 % at ss, 1.08 V, 85 C and by 3.7 % at ff, 1.08 V, 85 C, while the trim reaches only 3.9 % above code 8. The cause is not analysed yet. The replica that sets VBD, which is meant to hold G over supply and temperature, is the first place to look. These misses are listed in `signoff/pending`.
+- The capacitor corners against the transistors (ss with best-case, ff with worst-case passives) moved the centre frequency by at most 1 %, because the parasitics that the arrays absorb are a small part of each branch.
+
+## Run time
+
+One 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine.
