@@ -68,4 +68,4 @@ Each design failure met while building the filter, with its cause and fix. Figur
 
 ## Run time
 
-One 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine. The whole `.ci/run` on a fresh clone of main, with an empty HOME, took 1199 s (20 minutes) on 8 cores and 110 CPU-minutes of user time, and ended SIGNOFF OPEN (2026-12-23). On 2 cores the same work needs about 55 minutes.
+One 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine. The whole `.ci/run` on a fresh clone of main, with an empty HOME, took 1199 s (20 minutes) on 8 cores and 110 CPU-minutes of user time, and ended SIGNOFF OPEN (2026-12-23). On 2 cores it is estimated at about 55 minutes (110 CPU-minutes over two cores), not run.
