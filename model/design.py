@@ -1,12 +1,12 @@
 """Capacitor design point of the filter"""
 
 import math
+import sys
+from dataclasses import replace
+from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
-import sys
-from functools import lru_cache
-from dataclasses import replace
-from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 

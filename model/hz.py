@@ -1,7 +1,7 @@
 """Charge-conservation H(z) of the band-pass Sallen-Key SC biquad"""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -69,7 +69,6 @@ def capacitors(d):
 
 def switches(d, phase):
     """Plate connections closed in a phase (1 or 2)"""
-    other = 3 - phase
     closed = []
 
     # CR1 samples the input in phase 1 and gives its charge to X in phase 2
@@ -80,8 +79,6 @@ def switches(d, phase):
 
     # CR2 toggles between Y and VCMI, which is ground differentially
     closed.append((PLATE_R2, Y if phase == d.cr2_y_phase else GROUND))
-
-    del other
     return closed
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Plot the measured filter response against the model, for the datasheet"""
 
-import math
 import sys
 from pathlib import Path
 
