@@ -14,7 +14,7 @@ import hz
 from gain_codes import GAIN_BY_CODE
 
 # Amplifier gain at code 8, typical corner, as the filter sees it. The
-# settled gain at the end of phase 1 is higher than the static gain of the
+# settled gain at the end of phase 1 differs from the static gain of the
 # linearity bench by the factor fitted to a whole-filter run.
 GAIN_FACTOR = 0.9932
 GAIN_CODE8 = GAIN_BY_CODE[8] * GAIN_FACTOR
@@ -24,7 +24,8 @@ GAIN_CODE8 = GAIN_BY_CODE[8] * GAIN_FACTOR
 # impulse response at tt (f0 1021.5 kHz, bw 470.06 kHz, peak 0.649 dB, with
 # the arrays drawn for the previous fit), the CR2 plate to an earlier run of the
 # same kind, the amplifier's two-port from its operating point at code 8 and
-# the rest are estimates from the device sizes.
+# the rest are estimates from the first switch sizes (the fit absorbs the
+# change to the present ones).
 PARASITICS = dict(
     plate_r1=1.13e-15,
     plate_rf=40e-15,
@@ -103,6 +104,6 @@ def fit(drawn, f0, bw, peak_db, iterations=20):
         e = error(x)
         if np.max(np.abs(e)) < 1e-5:
             return replace(drawn, **dict(zip(names, x)))
-        jac = np.column_stack([(error(x + scale * np.eye(3)[k]) - e) for k in range(3)]) / 1.0
+        jac = np.column_stack([error(x + scale * np.eye(3)[k]) - e for k in range(3)])
         x = x - scale * np.linalg.solve(jac, e)
     raise RuntimeError("the fit did not converge")
