@@ -6,8 +6,15 @@ CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+PYTHON_EXE ?= /opt/eda/bin/python3
+PYLIB := build/pylib
+LAYOUT := build/layout/core.gds
+PLOT_RUN ?= build/signoff/biquad/spec/trim/tt
+SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim
+MISMATCH_CORNERS ?= slow,fast
+MISMATCH_SAMPLES ?= 8
 
-.PHONY: all setup build tables caps gains test response sim crossings plot signoff check clean
+.PHONY: all setup build tables caps layout extract gains test response sim mismatch crossings plot signoff check clean
 
 all: build
 
@@ -20,8 +27,8 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install -q numpy pytest
 	touch $@
 
-# generated sources
-build: tables caps
+# generated sources and the core layout
+build: tables caps extract
 
 tables: setup
 	$(PYTHON) scripts/tables.py
@@ -29,20 +36,44 @@ tables: setup
 caps: setup
 	$(PYTHON) scripts/caps.py
 
+# gdstk for the layout script, beside the kit's KLayout Python (which has numpy)
+$(PYLIB)/gdstk:
+	$(PYTHON_EXE) -m pip install -q --no-deps --target $(PYLIB) gdstk==1.0.2
+
+layout: $(PYLIB)/gdstk
+	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/core.py $(LAYOUT)
+
+# Magic's netlist of the core, its fingers merged for the filter benches
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON_EXE) scripts/merge_fingers.py build/extracted/core.spice build/pex/core.spice
+
 gains: setup
 	$(RUN) $(PYTHON) scripts/gain_codes.py
 
 # measurement and model tests
-test: setup
+test: setup $(PYLIB)/gdstk
 	$(RUN) $(PYTHON) -m pytest -v tests
 
-# the filter at typical, untrimmed and trimmed
+# the filter at typical, untrimmed and trimmed, then its figures
 response: setup
-	$(RUN) signoff sim $(CONFIG) trim --corner tt
+	@status=0; $(RUN) signoff sim $(CONFIG) trim --corner tt --samples 0 || status=$$?; \
+	echo "response: figures in $(SIM_RUN).trim/spec/trim/tt/command.log"; \
+	grep -E '^[a-z0-9_]+ = ' $(SIM_RUN).trim/spec/trim/tt/command.log || status=1; \
+	echo "response: make plot PLOT_RUN=$(SIM_RUN).trim/spec/trim/tt draws the plot"; \
+	exit $$status
 
 # one bench at one corner
 sim: setup
-	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# the trim bench over mismatch at the extreme corners, outside CI
+# The table is written even when a row is missed, and the target still fails then.
+mismatch: setup
+	@status=0; $(RUN) signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || status=$$?; \
+	$(PYTHON) scripts/mismatch.py $(SIM_RUN).trim --corners $(MISMATCH_CORNERS) \
+	  --samples $(MISMATCH_SAMPLES) --output build/mismatch/table.md || exit 1; \
+	exit $$status
 
 # every bench at the crossings of the ranges, outside CI
 crossings: setup
@@ -51,10 +82,10 @@ crossings: setup
 # datasheet plot from the typical trimmed run of the last sign-off
 plot: setup
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/plot_response.py build/signoff/biquad/spec/trim/tt doc/response_tt.png
+	$(PYTHON) scripts/plot_response.py $(PLOT_RUN) doc/response_tt.png
 
 # every configuration, whole
-signoff: setup
+signoff: setup extract
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

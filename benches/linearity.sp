@@ -1,8 +1,9 @@
 Amplifier gain, trim codes and linearity
 
-.include ../cells/core.spice
-
-.param code=8
+.param code=4
+.param probe=1
+.param drive_in=0
+.param drive_out=0
 
 * supply and bench current
 VDD vdd 0 {vdd}
@@ -15,7 +16,7 @@ VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VT3 trim3 0 {vdd*floor(code/8)}
 
 * differential input around VCMI, 1 kOhm per side
-VDIF dif 0 0
+VDIF dif 0 dc 0 ac {drive_in}
 EINP srcp vcmi dif 0 0.5
 EINN srcn vcmi dif 0 -0.5
 RSP srcp inp 1k
@@ -28,7 +29,11 @@ CLP outp 0 0.5p
 CLN outn 0 0.5p
 
 * small-signal probe for the output conductance
-IPROBE 0 outp dc 0 ac 1
+IPROBE 0 outp dc 0 ac {probe}
+
+* differential drive into the outputs for the reverse admittance
+IOUTP 0 outp dc 0 ac {drive_out/2}
+IOUTN 0 outn dc 0 ac {drive_out/2} 180
 
 .control
 set num_threads=1
@@ -38,24 +43,10 @@ set wr_singlescale
 destroy all
 op
 let supply_ua = -i(vdd)*1e6
-let amp_ua = 2e6*(@n.xcore.xamp.xsp.nsg13_lv_pmos[ids] + @n.xcore.xamp.xtp.nsg13_lv_pmos[ids])
-let bias_uw = (supply_ua - amp_ua)*vdd
-let follower_ua = @n.xcore.xamp.xfp.nsg13_lv_pmos[ids]*1e6
-let fold_ua = @n.xcore.xamp.xop.nsg13_lv_nmos[ids]*1e6
-let pair_ua = @n.xcore.xamp.xpp.nsg13_lv_pmos[ids]*1e6
-let follower_cgs_ff = @n.xcore.xamp.xfp.nsg13_lv_pmos[cgs]*1e15
-let pair_cgs_ff = @n.xcore.xamp.xpp.nsg13_lv_pmos[cgs]*1e15
 let vcmi_v = v(vcmi)
 let vbd_v = v(xcore.vbd)
 let out_cm_v = v(outp)
 echo "supply_ua = $&supply_ua"
-echo "amp_supply_ua = $&amp_ua"
-echo "bias_power_uw = $&bias_uw"
-echo "follower_ua = $&follower_ua"
-echo "fold_ua = $&fold_ua"
-echo "pair_ua = $&pair_ua"
-echo "follower_cgs_ff = $&follower_cgs_ff"
-echo "pair_cgs_ff = $&pair_cgs_ff"
 echo "vcmi_v = $&vcmi_v"
 echo "vbd_v = $&vbd_v"
 echo "out_cm_v = $&out_cm_v"
@@ -66,10 +57,41 @@ ac lin 1 1k 1k
 let gout_ms = 1e3/abs(v(outp))
 echo "gout_ms = $&gout_ms"
 
-* incremental gain over +-200 mV at codes 0, 8 and 15
+* input two-port of the differential half circuit at 10 MHz, code 4
+* One run drives the inputs and one the outputs, and the two are solved for y11 and y12,
+* so no port of the core needs an ideal AC short. Input currents are read across the
+* 1 kOhm source resistors. input_cap_ff is y11 per side with the outputs at AC ground,
+* output_input_cap_ff the capacitance from output to input that y12 gives.
+destroy all
+alterparam probe = 0
+alterparam drive_in = 1
+reset
+ac lin 1 10meg 10meg
+set input_run = $curplot
+let vin_a = (v(inp) - v(inn))/2
+let vout_a = (v(outp) - v(outn))/2
+let iin_a = (v(srcp) - v(inp) - v(srcn) + v(inn))/2e3
+setplot new
+alterparam drive_in = 0
+alterparam drive_out = 1
+reset
+ac lin 1 10meg 10meg
+let vin_b = (v(inp) - v(inn))/2
+let vout_b = (v(outp) - v(outn))/2
+let iin_b = (v(srcp) - v(inp) - v(srcn) + v(inn))/2e3
+let det = {$input_run}.vin_a*vout_b - vin_b*{$input_run}.vout_a
+let y11 = ({$input_run}.iin_a*vout_b - iin_b*{$input_run}.vout_a)/det
+let y12 = ({$input_run}.vin_a*iin_b - vin_b*{$input_run}.iin_a)/det
+let omega = 2*pi*real(frequency)
+let input_cap = 1e15*imag(y11)/omega
+let reverse_cap = -1e15*imag(y12)/omega
+echo "input_cap_ff = $&input_cap"
+echo "output_input_cap_ff = $&reverse_cap"
+
+* incremental gain over +-200 mV at codes 0, 4 and 15
 * Every analysis starts from an empty plot list, so a failed one leaves no old vector behind.
 set worst = 0
-foreach c 0 8 15
+foreach c 0 4 15
   alterparam code = $c
   reset
   destroy all
@@ -84,9 +106,9 @@ foreach c 0 8 15
 end
 echo "deviation_pct = $worst"
 
-* smallest drain-source voltage over the sweep at code 8
+* smallest drain-source voltage over the sweep at code 4
 * The positive side sees both ends of the swing, so it stands for both sides.
-alterparam code = 8
+alterparam code = 4
 reset
 destroy all
 dc vdif -0.2 0.2 0.01
@@ -103,7 +125,7 @@ echo "out_min_v = $&out_min"
 echo "out_max_v = $&out_max"
 echo "fold_diode_max_v = $&diode_max"
 
-* gain at zero input for every code, largest step and span against code 8
+* gain at zero input for every code, largest step and span against code 4
 set stepmax = 0
 set falls = 0
 set n = 0
@@ -128,15 +150,15 @@ while $n < 16
       set stepmax = "$&stepabs"
     end
   end
-  if $n = 8
-    set g8 = "$&gn"
+  if $n = 4
+    set gdefault = "$&gn"
   end
   set gprev = "$&gn"
   let n = $n + 1
   set n = "$&n"
 end
-let span_low = 100*($g0/$g8 - 1)
-let span_high = 100*($gprev/$g8 - 1)
+let span_low = 100*($g0/$gdefault - 1)
+let span_high = 100*($gprev/$gdefault - 1)
 echo "g_step_max_pct = $stepmax"
 echo "g_falling_steps = $falls"
 echo "g_span_low_pct = $&span_low"

@@ -8,7 +8,6 @@ Amplifier settling into the filter load
 * judged against.
 
 .include ../cells/caps.spice
-.include ../cells/core.spice
 
 .param hold=0
 .param period=10n
@@ -21,11 +20,11 @@ Amplifier settling into the filter load
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* trim code 8
+* trim code 4
 VT0 trim0 0 0
 VT1 trim1 0 0
-VT2 trim2 0 0
-VT3 trim3 0 {vdd}
+VT2 trim2 0 {vdd}
+VT3 trim3 0 0
 
 * bench clock, 100 MHz with 50 ps edges, optionally held high from tmid
 VCK ckraw 0 PULSE(0 {vdd} 0.5n 50p 50p 4.95n {period})

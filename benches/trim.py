@@ -21,6 +21,18 @@ import trim_map
 DECK = ROOT / "benches" / "response.sp"
 DEFAULT_CODE = trim_map.DEFAULT_CODE
 
+# lead-in where the run starts near its operating point
+# A run without mismatch at 1.2 V and 27 C starts from the deck's start values,
+# which were taken there, and a trimmed run starts from the end state of the
+# untrimmed one, so both need little more than the 1 us baseline. Every other
+# untrimmed run keeps the deck's lead-in: at 1.08 V the start values are tens
+# of millivolts off and a short lead-in failed the baseline check.
+SHORT_LEAD = "1.2u"
+TYPICAL = (1.2, 27.0)
+
+STATE = ("xp", "xn", "yp", "yn", "vcmi", "loadp", "loadn")
+STATE_LINE = re.compile(r"(?m)^(\w+)_end\s*=\s*(\S+)\s*$")
+
 
 FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*$|Timestep too small.*$|simulation\(s\) aborted|"
                      r"Unable to open input file.*$")
@@ -30,8 +42,12 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(code, header, netlist):
-    """The response deck with the corner's header and cells, at a trim code"""
+def deck_text(code, header, netlist, lead=None, start=None):
+    """The response deck with the corner's header and cells, at a trim code
+
+    A lead-in and start values of the floating nodes, where given, replace
+    the deck's own.
+    """
     lines = DECK.read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -42,16 +58,35 @@ def deck_text(code, header, netlist):
         if line.strip().lower() == ".end":
             continue
         body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body,
-                      f".param code={code}", ".end", ""])
+    tail = [f".param code={code}"]
+    if lead is not None:
+        tail.append(f".param lead={lead}")
+    for name, value in (start or {}).items():
+        tail.append(f".param {name}_start={value!r}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *tail, ".end", ""])
 
 
-def simulate(code, folder, header, netlist):
-    """Run the response deck at a code in its own folder and measure it"""
+def end_state(text):
+    """Floating-node voltages that a run printed at its end, by name"""
+    found = {name: float(value) for name, value in STATE_LINE.findall(text) if name in STATE}
+    missing = [name for name in STATE if name not in found]
+    if missing:
+        raise BenchError(f"the run printed no end value of {', '.join(missing)}")
+    return found
+
+
+def first_lead(seed, vdd, temp):
+    """Lead-in of the untrimmed run, None for the deck's own"""
+    typical = abs(float(vdd) - TYPICAL[0]) < 1e-6 and abs(float(temp) - TYPICAL[1]) < 1e-6
+    return SHORT_LEAD if typical and not seed.strip() else None
+
+
+def simulate(code, folder, header, netlist, lead=None, start=None):
+    """Run the response deck at a code in its own folder, and return its figures and end state"""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(deck_text(code, header, netlist))
-    print(f"trim: simulating code {code} in {folder}", flush=True)
+    deck.write_text(deck_text(code, header, netlist, lead, start))
+    print(f"trim: simulating code {code} with the lead-in {lead or 'of the deck'} in {folder}", flush=True)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -61,7 +96,7 @@ def simulate(code, folder, header, netlist):
     failure = FAILURE.search(text)
     if failure:
         raise BenchError(f"ngspice reported '{failure[0].strip()}' at code {code}, see {folder / 'run.log'}")
-    return response_post.measure(folder / "response.dat")
+    return response_post.measure(folder / "response.dat"), end_state(text)
 
 
 def main():
@@ -69,13 +104,16 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         work = Path(os.environ["SIGNOFF_DIR"])
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        vdd = os.environ["SIGNOFF_VDD"]
+        temp = os.environ["SIGNOFF_TEMP"]
     except KeyError as missing:
         print(f"trim: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
 
     try:
         # measure at the default code
-        untrimmed = simulate(DEFAULT_CODE, work / "untrimmed", header, netlist)
+        untrimmed, state = simulate(DEFAULT_CODE, work / "untrimmed", header, netlist, first_lead(seed, vdd, temp))
         bandwidth = untrimmed["bw_khz"] * 1e3
         print(f"trim: untrimmed bandwidth {untrimmed['bw_khz']:.2f} kHz", flush=True)
 
@@ -86,7 +124,8 @@ def main():
             print("trim: the default code stands, so the untrimmed run is the trimmed one", flush=True)
             trimmed = untrimmed
         else:
-            trimmed = simulate(code, work / "trimmed", header, netlist)
+            # start from the untrimmed run's end state
+            trimmed, _ = simulate(code, work / "trimmed", header, netlist, SHORT_LEAD, state)
     except (BenchError, response_post.MeasurementError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

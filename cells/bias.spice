@@ -1,60 +1,81 @@
 * Amplifier bias
 
-.subckt bias VDD VSS IBIAS VBP VBD VCMI
+.subckt bias VDD VSS IBIAS VBP VBD VCMI VCN T
 
-* bench current into an NMOS diode, long for matching of the sinks below
+* bench current into an NMOS diode
 XNI IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 + as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* PMOS reference, 10 uA
+* PMOS reference
 * 8 % narrower than XNI because its drain sits higher
 XNP VBP IBIAS VSS VSS sg13_lv_nmos w=3.7u l=1u ng=2
 + as=1.258p ad=0.703p ps=8.76u pd=4.46u
-* unit of every amplifier current source, 1 uA/um
-XPB VBP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4
-+ as=2.65p ad=1.9p ps=17.12u pd=11.52u
+* unit of every amplifier current source: 5u/0.5u at 3.3 uA
+XPB VBP VBP VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3
++ as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
 * VBD replica
 * T copies the pair source. The loop sets VBD so that XRR, a copy of XDF, drops the
 * difference of the gate-source voltages of XRA and XRB (four times wider) at 5 uA, which
 * makes the fixed degeneration conductance a fixed multiple of a weak-inversion gm.
-XRT T VBP VDD VDD sg13_lv_pmos w=15u l=0.5u ng=6
-+ as=3.6p ad=2.85p ps=22.88u pd=17.28u
-* pair replica at the pair current density, takes the remaining 5 uA
+XRT T VBP VDD VDD sg13_lv_pmos w=25u l=0.5u ng=5
++ as=5.5p ad=5.5p ps=32.2u pd=32.2u
+* pair replica at the pair current density, takes the remaining 7 uA
 XRP VSS VCMI T VDD sg13_lv_pmos w=18.75u l=0.2u ng=4
-+ as=3.562p ad=4.969p ps=20.27u pd=30.24u
-* reference diode, pair density at 5 uA
-XRA GA GA T VDD sg13_lv_pmos w=18.75u l=0.2u ng=4
-+ as=3.562p ad=4.969p ps=20.27u pd=30.24u
-* copy of XDF, well on its source as the amplifier wells sit at the source common mode
-XRR SB VBD T T sg13_lv_pmos w=3.5u l=1u ng=1
-+ as=1.19p ad=1.19p ps=7.68u pd=7.68u
++ as=4.969p ad=3.562p ps=30.24u pd=20.27u
+* reference diode at 5 uA
+* L=1u and the large area hold the mismatch of the difference voltage to about 1 %.
+XRA GA GA T VDD sg13_lv_pmos w=20u l=1u ng=4
++ as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* copy of XDF, well on its source as the amplifier wells sit at T
+XRR SB VBD T T sg13_lv_pmos w=5.95u l=1u ng=2
++ as=2.023p ad=1.131p ps=13.26u pd=6.71u
 * four times XRA
-XRB VBD GA SB VDD sg13_lv_pmos w=75u l=0.2u ng=16
-+ as=14.25p ad=15.66p ps=81.08u pd=91.05u
-* 5 uA sinks, half of XNI
-XS1 GA IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XRB Z GA SB VDD sg13_lv_pmos w=80u l=1u ng=16
++ as=16.7p ad=15.2p ps=96.68u pd=86.08u
+
+* replica sinks, fed from the amplifier's source unit
+* XRA and XRB take their 5 uA from VBP through XRS and XND, so a mismatch of the
+* bench mirror moves the replica and the amplifier currents together and G holds.
+XRS ND VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6
++ as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XND ND ND VSS VSS sg13_lv_nmos w=32u l=4u ng=4
++ as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XS1 GA ND VSS VSS sg13_lv_nmos w=8u l=4u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XS2 Z ND VSS VSS sg13_lv_nmos w=8u l=4u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* VBD level shift
+* The loop's high-impedance node Z sits a gate-source voltage above VBD. With XS2 on VBD
+* itself (0.1 V at slow and when hot at low supply) the sink left saturation, the
+* replica current fell 20 % and G at code 8 fell 5 %.
+XLF VDD Z VBD VSS sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS2 VBD IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* loop compensation, dominant pole on VBD
-XCBD VBD VSS cap_cmim w=18u l=18u
+XS3 VBD ND VSS VSS sg13_lv_nmos w=8u l=4u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* loop compensation, dominant pole on Z
+XCBD Z VSS cap_cmim w=18u l=18u
+
+* fold cascode bias, 30 uA
+* Two diodes at the current densities of XOP and XCP put VCN one XCP gate-source voltage
+* above the fold diode voltage. The current keeps VCN stiff against the kick of the
+* output common mode at every phase edge.
+XCS VCN VBP VDD VDD sg13_lv_pmos w=45u l=0.5u ng=9
++ as=9.3p ad=9.3p ps=53.72u pd=53.72u
+XCN1 VCN VCN CM VSS sg13_lv_nmos w=4.5u l=0.2u ng=1
++ as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XCN2 CM CM VSS VSS sg13_lv_nmos w=9u l=0.5u ng=1
++ as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * VCMI divider
 * VCMI is 0.46 of the difference between VDD and the gate-source voltage of the
-* follower replica XCD. The output common mode (VCMI plus a follower gate-source
-* voltage) then stays near 0.8 V at every corner, and the top of the swing keeps about
-* 0.16 V on XSP at the slow corner.
+* follower replica XCD, so the output common mode stays near 0.8 V at every corner.
 XCD A A VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XR1 A VCMI VSS rhigh w=0.5u l=55.75u
 XR2 VCMI VSS VSS rhigh w=0.5u l=47.25u
 * decoupling for the CR2 charge dumped every cycle
 XCCM VCMI VSS cap_cmim w=31u l=31u
-
-* wiring, estimates
-CWBP VBP VSS 30f
-CWBD VBD VSS 10f
-CWT T VSS 5f
 
 .ends bias

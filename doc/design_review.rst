@@ -120,7 +120,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - serious
      - A configuration of kind analog for the core, and filter benches that use
        the core extracted in the same run.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending``.
+     - ``signoff/core.toml`` (DRC, LVS, extraction, ``gain_linearity`` on the
+       extracted core) and the core as a drawn cell in ``signoff/biquad.toml``.
    * - The crossings ff at 85 C and 1.08 V, ss with best-case capacitors and ff
        with worst-case capacitors were never run. 1 fF on CR2 moves f0 by
        1.4 %.
@@ -131,3 +132,75 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        within 1 % at every crossing. The misses found there (G too low when
        hot at low supply, settling at ff with worst-case passives, linearity
        at ss) are listed in ``signoff/pending``.
+   * - G at code 8 fell 5.4 % at ss, 1.08 V, 85 C, past the trim's reach.
+     - serious
+     - The replica sink left saturation on VBD (0.10 V); the loop node now sits
+       a gate-source voltage higher. The fold ratio followed the output common
+       mode; fold cascodes hold it. The default code is 4.
+     - ``gcodes`` runs at every corner and crossing in ``doc/amplifier.md``.
+       Still -2.8 % at that crossing; listed in ``signoff/pending``.
+   * - Four binary devices could not reach +5 % in steps of 0.7 %, and the
+       mismatch of G was about 1 % per sigma.
+     - serious
+     - Mismatch cut at its causes (replica sinks from the source unit, larger
+       replica pair, fold diode of three fingers), default code 4, budget
+       written with its arithmetic.
+     - Budget in ``doc/amplifier.md``; ``make mismatch`` table in
+       ``doc/design-notes.md``. Short of 3 sigma at the crossing hot at low
+       supply; listed.
+   * - Gain deviation 2.73 % at slow, code 15.
+     - serious
+     - Follower sources at 0.67 uA/um, fold bias balanced against the follower.
+     - Row ``gain_linearity``: 1.65 % at slow on the extracted core. 2.41 % at
+       ss, 1.08 V, 85 C is listed.
+   * - Settling 0.095 % at fast and 0.168 % at ff with worst-case passives.
+     - serious
+     - The slow parts were the degeneration wells through 200 kOhm and the
+       follower's output-to-input capacitance into the bench source; wells on
+       T, smaller follower.
+     - Row ``settling``: met on the schematic, missed at slow on the extracted
+       core (0.217 %) through the drawn wiring; listed.
+   * - The trimmed bandwidth was judged over mismatch at tt only.
+     - serious
+     - ``make mismatch`` at slow and fast with the published map.
+     - Table in ``doc/design-notes.md``; one sample unmeasured, listed.
+   * - The stability and start-up of the VBD replica loop were never shown.
+     - serious
+     - ``bias_loop`` bench: supply ramp and a 10 % current step.
+     - Rows ``bias_startup`` and ``bias_loop_stability`` at every corner and
+       crossing.
+   * - The crossing configuration repeated the filter's benches and rows.
+     - minor
+     - It includes ``signoff/biquad.toml`` and adds only the crossing corners.
+     - ``crossings/crossings.toml``, ``scripts/crossings.py``.
+   * - A trim run cost about 9 minutes of one core.
+     - serious
+     - Short lead-in at typical from settled start values, trimmed run from the
+       untrimmed run's end state; merged extracted fingers.
+     - Run times in ``doc/design-notes.md``.
+   * - ``make response`` ran the eight mismatch samples as well.
+     - minor
+     - ``--samples 0`` in ``make response`` and ``make sim``.
+     - The Makefile.
+   * - Device probes name nothing in an extracted netlist (finding 17).
+     - serious
+     - Currents through bench sources, the input two-port from an AC run at the
+       core's ports, command benches list the core and include only the levels
+       above it.
+     - ``linearity`` bench on the extracted core in both configurations.
+   * - A trim-device fault in the schematic never reaches the drawn core
+       (finding 18).
+     - serious
+     - The layout script reads every size from the schematic files.
+     - ``layout/core.py``. The fault itself comes with the model.
+   * - Exchanging a whole branch's phases barely moves the pilot gain
+       (finding 19).
+     - serious
+     - The planted slip is one switch (XS6P) clocked in the wrong phase.
+     - Fault ``swapped_phase`` on row ``pilot_gain_tt``.
+   * - A broken common centroid would pass signoff, which checks no matching.
+     - serious
+     - The project's layout test computes each matched group's centroid from
+       the GDS.
+     - ``tests/test_layout.py`` and fault ``layout_centroid`` in
+       ``signoff/core.toml``.

@@ -13,26 +13,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import hz
 from gain_codes import GAIN_BY_CODE
 
-# Amplifier gain at code 8, typical corner, as the filter sees it. The
-# settled gain at the end of phase 1 differs from the static gain of the
-# linearity bench by the factor fitted to a whole-filter run.
-GAIN_FACTOR = 0.9932
-GAIN_CODE8 = GAIN_BY_CODE[8] * GAIN_FACTOR
+# Trim code that the filter powers up at, and the amplifier gain there at
+# the typical corner as the filter sees it. The settled gain at the end of
+# phase 1 differs from the static gain of the linearity bench by the factor
+# fitted to a whole-filter run.
+DEFAULT_CODE = 4
+GAIN_FACTOR = 0.9803
+GAIN_DEFAULT = GAIN_BY_CODE[DEFAULT_CODE] * GAIN_FACTOR
 
 # Parasitics absorbed into the branches (half circuit, F). The gain factor,
 # the capacitance on Y and the CR1 plate are fitted to the whole-filter
-# impulse response at tt (f0 1021.5 kHz, bw 470.06 kHz, peak 0.649 dB, with
-# the arrays drawn for the previous fit), the CR2 plate to an earlier run of the
-# same kind, the amplifier's two-port from its operating point at code 8 and
-# the rest are estimates from the first switch sizes (the fit absorbs the
-# change to the present ones).
+# impulse response at tt on the extracted core at the default code (f0
+# 1004.7 kHz, bw 536.2 kHz, peak -0.697 dB, with the arrays drawn for the
+# previous fit). The capacitance from Y to the output is the output-to-input
+# capacitance of the linearity bench (101 fF), the CR2 plate comes from an
+# earlier run of the same kind, the pair's share of the input from the
+# operating point of the first amplifier, and the rest are estimates from the
+# first switch sizes.
 PARASITICS = dict(
-    plate_r1=1.13e-15,
+    plate_r1=0.703e-15,
     plate_rf=40e-15,
     plate_r2=1.46e-15,
     node_x=27e-15,
-    node_y=45.5e-15,
-    c_y_out=128.5e-15,
+    node_y=24.4e-15,
+    c_y_out=101e-15,
     c_y_src=38.4e-15,
     source_gain=0.7,
 )
@@ -45,7 +49,7 @@ CR2 = 35e-15
 
 def ideal():
     """Total branch capacitances that put H(z) on 1 MHz, 500 kHz and 0 dB"""
-    return hz.design_for(base=hz.Design(c2=C2, c3=C3, cr2=CR2, gain=GAIN_CODE8))
+    return hz.design_for(base=hz.Design(c2=C2, c3=C3, cr2=CR2, gain=GAIN_DEFAULT))
 
 
 def compensate(total, parasitics):

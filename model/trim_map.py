@@ -11,7 +11,7 @@ import design
 import hz
 from gain_codes import GAIN_BY_CODE
 
-DEFAULT_CODE = 8
+DEFAULT_CODE = design.DEFAULT_CODE
 TARGET_BW = 500e3
 RATIO_RANGE = (0.85, 1.115)
 

@@ -22,35 +22,41 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-Every figure below comes from the transistor schematic, since no block is drawn yet. All of them come from one run, `signoff run signoff/biquad.toml` on 2026-12-23 (the run that `make check` makes, report in `build/signoff/biquad/report.json`). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). The trim code comes from the map below, so the bandwidth rows judge the procedure that ships. `signoff/pending` lists every row that is not met yet, with its value and reason, and every part of the specification that is not built yet.
+The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py` (signoff compares that netlist with the schematic and with Magic's capacitance). The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). The trim code comes from the map below, so the bandwidth rows judge the procedure that ships. `signoff/pending` lists every row that is not met, with its value and reason, and every part of the specification that is not built yet.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Pilot gain at 1 MHz, code 8 | -1 to 1 dB | -0.37 | | |
-| Centre frequency after trim | 980 to 1020 kHz | 1002.5 | 1002.1 | 1005.8 |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 488.7 | 495.4 | 498.5 |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 489.9 to 505.4 | | |
-| -3 dB bandwidth at code 8 (reported) | none | 513.4 | 563.3 | 498.5 |
-| Untrimmed bandwidth spread, sigma over mean, 8 samples (reported) | none | 8.3 % | | |
-| Trim code chosen | | 9 | 11 | 8 |
-| Peak gain after trim | -1 to 1 dB | 0.21 | 0.34 | 0.02 |
-| Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.8 | 17.6 | 17.6 |
-| Impulse-response tail after trim | at most -40 dB | -60.5 | -61.4 | -61.6 |
-| Amplifier settling error | at most 0.1 % | 0.067 | 0.015 | 0.095 |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.75 | 2.73 (open) | 0.43 |
-| Supply power at 1.2 V | at most 1.5 mW | 1.10 | | |
-| CRf switch on-resistance (project row) | at most 700 Ohm | 283 | 573 | 164 |
-| Non-overlap gap, smaller (project row) | at least 150 ps | 226 | 345 | 172 |
-| Non-overlap gap, larger (project row) | at most 400 ps | 230 | 350 | 174 |
-| Slowest clock edge (project row) | at most 100 ps | 65 | 89 | 52 |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Centre frequency after trim | 980 to 1020 kHz | 1002.1 | 998.7 | 1005.2 | extracted core, runs A and B |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 511.2 | 502.8 | 506.6 | extracted core, runs A and B |
+| -3 dB bandwidth at code 4 (reported) | none | 511.2 | 548.8 | 506.6 | extracted core, runs A and B |
+| Trim code chosen | | 4 | 6 | 4 | extracted core, runs A and B |
+| -3 dB bandwidth after trim, 8 samples each at slow and fast | 470 to 530 kHz | | 491.0 to 514.7 | 15 of 16 samples measured, see below | extracted core, run B |
+| Peak gain after trim | -1 to 1 dB | -0.22 | 0.75 | -0.11 | extracted core, runs A and B |
+| Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.4 | 17.5 | 17.5 | extracted core, runs A and B |
+| Impulse-response tail after trim | at most -40 dB | -51.9 | -62.4 | -51.0 | extracted core, runs A and B |
+| Amplifier settling error | at most 0.1 % | 0.099 | 0.217 (open) | 0.052 | extracted core, run C |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.75 | 1.65 | 0.76 | extracted core, run D |
+| G at code 4 | | 1.3006 | 1.2886 | 1.3046 | extracted core, run D |
+| Core supply current with the bench current | | 1039 uA | 901 uA | 1159 uA | extracted core, run D |
 
-The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet. The settling margin at fast is small (0.095 % against 0.1 %).
+The runs, all on 2026-12-23:
+
+- A: `signoff sim signoff/biquad.toml trim --corner tt --samples 0` (a copy of the configuration).
+- B: `make mismatch` (the trim bench at slow and fast, nominal and 8 samples each). One sample at fast failed the bench's own baseline check with the 3.5 us lead-in of that run, and the lead-in is 4.5 us since.
+- C: `signoff sim signoff/biquad.toml settle --corner tt,slow,fast --samples 0`.
+- D: `signoff sim signoff/biquad.toml linearity --corner tt,slow,fast`.
+
+The settling row misses at slow on the extracted core, where the schematic gives 0.070 %. The drawn wiring on the pair sources, the pair drains and the outputs is several times the estimate, and the layout is not compacted yet. The pilot-gain, power, bias-loop, switch and clock rows, the eight mismatch samples at tt and the core's own configuration run in `make check`. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
+
+The amplifier's gain at every code and corner, its headroom and its trim budget are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, and the mismatch table are in `doc/design-notes.md`.
 
 ![Trimmed response at tt against the H(z) model](doc/response_tt.png)
 
-The plot is written by `make plot` (`scripts/plot_response.py`) from the trimmed typical run of the sign-off above.
+The plot is written by `make plot` (`scripts/plot_response.py`) from the typical run A.
 
-The amplifier's gain at every code and corner, and its headroom table, are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, are in `doc/design-notes.md`.
+![Core layout](doc/core_layout.png)
+
+The layout picture is written by `layout/plot.py` from `build/layout/core.gds`.
 
 ## Ports
 
@@ -61,22 +67,25 @@ The amplifier's gain at every code and corner, and its headroom table, are in `d
 | OUTP, OUTN | output | differential output, valid at the end of phase 1 (CLK high) |
 | CLK | input | 100 MHz clock, phase 1 while high |
 | IBIAS | input | 10 uA bias current into the pin, drawn from VDD |
-| TRIM3 to TRIM0 | input | static gain trim code, TRIM3 the most significant bit, code 8 by default |
+| TRIM3 to TRIM0 | input | static gain trim code, TRIM3 the most significant bit, code 4 by default |
 
 ## Trim
 
-G rises with the code. Measure the -3 dB bandwidth at code 8, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. It takes G(code) at the typical corner from `model/gain_codes.py` and the bandwidth against G from the charge-conservation model. A bandwidth above 500 kHz means G is low and the code goes up.
+G rises with the code. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. It takes G(code) at the typical corner from `model/gain_codes.py` and the bandwidth against G from the charge-conservation model. A bandwidth above 500 kHz means G is low and the code goes up.
 
 ## Using it
 
-You need ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the sign-off command `signoff`. `signoff` is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python (`PYTHON_EXE`, with the `klayout` module), Magic, netgen, Python 3 and the sign-off command `signoff`. `signoff` is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-On a fresh machine, these two commands do all the set-up that they need (a Python environment with numpy and pytest under `build/venv`):
+On a fresh machine, these commands do all the set-up that they need (a Python environment with numpy and pytest under `build/venv`, and gdstk under `build/pylib`):
 
 ```
+make extract     # the core layout, its extraction and the merged netlist
 make response    # the filter at typical, untrimmed and trimmed, with its figures
 make check       # generated files, tests, then signoff run on every configuration
 ```
+
+`make mismatch` runs the trim bench with eight samples at slow and at fast and writes `build/mismatch/table.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it.
 
 `make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make caps` the capacitor arrays from the model, and `make gains` the typical G(code) table from the linearity bench. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
@@ -85,9 +94,10 @@ make check       # generated files, tests, then signoff run on every configurati
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: amp, bias, core, tgate, clkgen, caps (generated), biquad |
+| layout/ | the core's layout script and its picture |
 | benches/ | ngspice decks, their post scripts and the trim bench |
 | model/ | charge-conservation H(z), capacitor design point, trim map |
-| scripts/ | generators of the tables, the capacitor arrays and the G(code) table |
+| scripts/ | generators of the tables, the capacitor arrays and the G(code) table, the finger merge, the crossing and mismatch runs |
 | tables/ | generated sizing tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | amplifier notes, design notes and the design review |

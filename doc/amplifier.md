@@ -2,15 +2,13 @@
 
 ## Design
 
-The amplifier is the fully differential voltage combiner of the reference paper (Serra, Paulino and Goes, "A Switched-Capacitor Band-Pass Biquad Filter Using a Simple Quasi-unity Gain Amplifier", Section 5). Each side has a PMOS source follower (XFP, XFN) whose well is tied to the output, fed by a PMOS current source (XSP, XSN). A PMOS common-source pair (XPP, XPN) with its own tail source on each side takes the same inputs. Its sources are joined by triode PMOS degeneration, and NMOS mirrors (XMP to XOP, XMN to XON) fold each pair drain current into the follower output of the same side. A rising input lowers the current that the mirror pulls from the output, so the follower current and its gate-source voltage rise and the gain exceeds 1 (G = 1 + k Gm / gm_follower, less the output conductance losses).
+The amplifier is the fully differential voltage combiner of the reference paper (Serra, Paulino and Goes, "A Switched-Capacitor Band-Pass Biquad Filter Using a Simple Quasi-unity Gain Amplifier", Section 5). Each side has a PMOS source follower (XFP, XFN) whose well is tied to the output, fed by a PMOS current source (XSP, XSN). A PMOS common-source pair (XPP, XPN) with its own tail source on each side takes the same inputs. Its sources are joined by triode PMOS degeneration, and NMOS mirrors (XMP to XOP, XMN to XON) fold each pair drain current into the follower output of the same side through a cascode (XCP, XCN). A rising input lowers the current that the fold pulls from the output, so the follower current and its gate-source voltage rise and the gain exceeds 1.
 
-The degeneration is one fixed device (XDF, gate on VBD) and four trim devices (XD0 to XD3). A static inverter per trim pin pulls the gate of its device to VSS when the pin is high, so the gate drive of a trim device is the pair source voltage and never the supply. TRIM3 is the most significant bit. The wells of the five degeneration devices sit on node DW, which two rhigh resistors (about 200 kOhm each) hold at the common mode of the pair sources. With the wells on VDD the triode conductance followed the small signal-dependent drop of that common mode and compressed G by about 1 %.
+The degeneration is one fixed device (XDF, gate on VBD) and four binary trim devices (XD0 to XD3). A static inverter per trim pin pulls the gate of its device to VSS when the pin is high, so G rises with the code. TRIM3 is the most significant bit and the filter starts at code 4. The wells of the degeneration devices sit on T, the bias node that copies the pair source, so they do not move with the signal.
 
-The pair wells are on VDD. The body effect lifts the pair source to about 0.8 V at every corner, which gives the degeneration devices enough overdrive to stay well away from weak inversion, where a triode device turns expansive.
+The bias mirrors the bench current into VBP, the gate of every PMOS current source, all built from one 5u/0.5u unit at 3.3 uA. VBD comes from a replica loop. T copies the pair source, XRR (a copy of XDF) drops the difference of the gate-source voltages of XRA and XRB (four times wider) at 5 uA, and the loop sets VBD through the follower XLF from its high-impedance node Z. This ties the fixed degeneration conductance to a weak-inversion gm. The replica sinks take their current from the source unit (XRS into XND), so a mismatch of the bench mirror moves the replica and the amplifier currents together. VCN, the cascode gate, is one XCP gate-source voltage above the fold diode voltage, from two stacked diodes at the densities of XOP and XCP. VCMI is 0.46 of the difference between VDD and the gate-source voltage of a follower replica, decoupled by 1.45 pF.
 
-The bias block mirrors the bench current into VBP, the gate of every amplifier current source (one unit is 10 uA). VBD comes from a replica loop whose top node copies the pair source. The loop sets VBD so that a copy of XDF drops the difference of the gate-source voltages of two pair-like devices (one four times wider) at 5 uA, which ties the fixed degeneration conductance to a weak-inversion gm and makes G track the follower transconductance. VCMI is 0.46 of the difference between VDD and the gate-source voltage of a follower replica (XCD), decoupled by 1.45 pF of cap_cmim against the CR2 charge. The output common mode is VCMI plus a follower gate-source voltage, which this divider holds near 0.8 V at every corner.
-
-The core is the amplifier and the bias together, and is the block that is drawn.
+The core is the amplifier and the bias together. It is the block that is drawn (`layout/core.py`, 13,515 um2) and that every filter bench simulates extracted.
 
 | Port | Block | Use |
 |---|---|---|
@@ -18,93 +16,66 @@ The core is the amplifier and the bias together, and is the block that is drawn.
 | OUTP, OUTN | amp, core | outputs |
 | TRIM0 to TRIM3 | amp, core | static trim code, high turns a device on |
 | IBIAS | bias, core | 10 uA bench current, fed from VDD into the pin |
-| VBP, VBD | amp, bias | current source gate and fixed degeneration gate |
 | VCMI | bias, core | input common mode, DC node loaded by CR2 |
+| VBP, VBD, VCN, T | amp, bias | source gate, degeneration gate, cascode gate, degeneration wells |
 
-## Operating point
+## Operating point and headroom
 
-All figures are from the schematic at trim code 8, from the `linearity` bench of `signoff run signoff/biquad.toml` on 2026-12-23.
+All figures are from the extracted core at code 4, `signoff sim signoff/biquad.toml linearity --corner tt,slow,fast` on 2026-12-23.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| Follower current (uA) | 148 | 134 | 160 |
-| Fold output current (uA) | 210 | 179 | 235 |
-| Pair current (uA) | 33 | 29 | 37 |
-| VCMI (V) | 0.347 | 0.273 | 0.421 |
-| VBD (V) | 0.148 | 0.096 | 0.210 |
-| Output common mode (V) | 0.805 | 0.793 | 0.801 |
-| Output swing at +-200 mV input (V) | 0.673 to 0.933 | 0.662 to 0.919 | 0.668 to 0.929 |
-| Output conductance per side (mS) | 2.40 | 2.51 | 2.27 |
-| Amplifier supply current (uA) | 781 | 684 | 862 |
-| Bias power with the bench current (uW) | 47 | 38 | 57 |
+| Core supply current with the bench current (uA) | 1039 | 901 | 1159 |
+| VCMI (V) | 0.348 | 0.273 | 0.422 |
+| VBD (V) | 0.231 | 0.174 | 0.292 |
+| Output common mode (V) | 0.841 | 0.825 | 0.841 |
+| Output swing at +-200 mV input (V) | 0.707 to 0.967 | 0.691 to 0.948 | 0.707 to 0.968 |
+| Output conductance per side (mS) | 2.53 | 2.58 | 2.45 |
+| Input capacitance per side, outputs at AC ground (fF) | 220 | 218 | 221 |
+| Output-to-input capacitance per side (fF) | 101 | 100 | 102 |
+| Smallest drain-source voltage of XSP over the sweep (V) | 0.233 | 0.132 | 0.352 |
+| Smallest drain-source voltage of XTP (V) | 0.332 | 0.226 | 0.453 |
+| Smallest drain-source voltage of the pair (V) | 0.352 | 0.278 | 0.417 |
+| Highest fold diode voltage (V) | 0.378 | 0.439 | 0.313 |
 
-The follower runs at a gm/ID near 15 and the pair near 24. At the typical corner the follower Cgs seen from the input is 129 fF (input to output) and the pair Cgs is 38 fF (input to pair source), both from the operating point at code 8. Use these for the two-port in H(z), never their sum as a grounded capacitance.
+The current sources run at 0.67 uA/um, so XSP stays saturated with 0.13 V at the top of the swing at slow. The follower runs at a gm/ID near 11 and the pair in weak inversion.
 
-At +-200 mV of input the follower current swings by 46 % of its bias and the fold current by 37 % (code 8, typical), and by 57 % and 50 % at code 15 at the slow corner. Both bias currents are therefore about two to three times the signal current, short of the factor of three that the design aimed at.
-
-### Current budget
-
-The amplifier may draw up to 800 uA at the typical corner, which keeps the filter near 1.25 mW with the clock generator (0.11 mW) and the bias (0.05 mW). Per side it is split as follows.
-
-| Branch | Units | Current at tt (uA) |
-|---|---|---|
-| Follower source XSP (follower and fold) | 35 | 357 |
-| Tail source XTP | 3.2 | 33 |
-| Both sides | | 781 |
-
-## Headroom
-
-The rule is that every saturated device keeps a drain-source voltage of at least 0.1 V at full swing (+-200 mV differential input, so about +-130 mV on each output) and stays in saturation. For a weak-inversion current source about 0.1 V is enough, so no margin beyond the saturation voltage is added. The CRf switch adds a bound of its own, because at the slow corner it is under 700 Ohm only for node voltages of about 0.66 V and higher.
-
-| Device | slow | tt | fast |
-|---|---|---|---|
-| Follower source XSP/XSN (VDD to top of swing) | 0.16 | 0.27 | 0.39 |
-| Tail XTP/XTN | 0.24 | 0.35 | 0.47 |
-| Pair XPP/XPN | 0.26 | 0.33 | 0.40 |
-| Follower and fold output XFP, XOP (bottom of swing) | 0.66 | 0.67 | 0.67 |
-| Fold diode XMP/XMN, highest drain voltage | 0.44 | 0.38 | 0.31 |
-
-The values are the smallest drain-source voltages in volts over the sweep at code 8, from the linearity testbench. At the slow corner the device headroom alone allows VCMI from about 0.11 V (pair) to about 0.33 V (follower source). The CRf switch needs the bottom of the output swing at 0.66 V or higher, which moves the lower bound to about 0.27 V, and VCMI sits there.
-
-Note that XSP is in saturation at 0.16 V but its output conductance doubles from the middle to the top of the swing at the slow corner (from about 100 uS to 200 uS per side at code 15). This is the largest remaining nonlinearity at the slow corner. A lower density or a longer channel helps little in this model at -20 C and adds drain capacitance to the output.
+The gain's curvature is the balance of two terms. The follower's gate-source voltage grows faster than linearly with its current (expansive), and the pair in weak inversion compresses. The fold bias (14 tail units, ratio 14:3) against the follower current (118 source units) sets that balance, and one tail unit either way moves the deviation at slow by about 1 %.
 
 ## Trim
 
-G at zero input, from the `linearity` bench of the same sign-off run:
+G at zero input, extracted core, same run as above:
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 1.2373 | 1.2287 | 1.2394 |
-| 1 | 1.2454 | 1.2360 | 1.2480 |
-| 2 | 1.2537 | 1.2438 | 1.2567 |
-| 3 | 1.2617 | 1.2510 | 1.2651 |
-| 4 | 1.2697 | 1.2582 | 1.2737 |
-| 5 | 1.2774 | 1.2653 | 1.2819 |
-| 6 | 1.2854 | 1.2727 | 1.2902 |
-| 7 | 1.2930 | 1.2796 | 1.2982 |
-| 8 | 1.3010 | 1.2873 | 1.3066 |
-| 9 | 1.3084 | 1.2941 | 1.3144 |
-| 10 | 1.3161 | 1.3013 | 1.3224 |
-| 11 | 1.3234 | 1.3079 | 1.3300 |
-| 12 | 1.3307 | 1.3146 | 1.3379 |
-| 13 | 1.3379 | 1.3211 | 1.3454 |
-| 14 | 1.3452 | 1.3280 | 1.3530 |
-| 15 | 1.3522 | 1.3344 | 1.3603 |
+| 0 | 1.2698 | 1.2597 | 1.2731 |
+| 1 | 1.2777 | 1.2672 | 1.2811 |
+| 2 | 1.2856 | 1.2746 | 1.2891 |
+| 3 | 1.2934 | 1.2820 | 1.2970 |
+| 4 | 1.3006 | 1.2886 | 1.3046 |
+| 5 | 1.3082 | 1.2958 | 1.3123 |
+| 6 | 1.3158 | 1.3030 | 1.3200 |
+| 7 | 1.3233 | 1.3101 | 1.3276 |
+| 8 | 1.3316 | 1.3185 | 1.3360 |
+| 9 | 1.3389 | 1.3254 | 1.3435 |
+| 10 | 1.3461 | 1.3323 | 1.3508 |
+| 11 | 1.3533 | 1.3391 | 1.3580 |
+| 12 | 1.3600 | 1.3453 | 1.3651 |
+| 13 | 1.3671 | 1.3520 | 1.3722 |
+| 14 | 1.3740 | 1.3586 | 1.3792 |
+| 15 | 1.3810 | 1.3652 | 1.3862 |
 
-G at code 8 moves -1.05 % at slow and +0.43 % at fast against tt. G rises with every code at every corner, and the largest step is 0.67 % (tt), 0.63 % (slow) and 0.70 % (fast). The trim widths were fitted to equal steps of G at the typical corner. Against code 8 the span is -4.9 % to +3.9 % at tt, -4.6 % to +3.7 % at slow and -5.1 % to +4.1 % at fast.
+The largest step is 0.63 % (tt), 0.64 % (slow) and 0.64 % (fast), and no step falls. Against code 4 the reach is -2.37 % to +6.18 % at tt, -2.24 % to +5.94 % at slow and -2.42 % to +6.25 % at fast.
 
-Because the trim is binary, the LSB step is the same conductance at every code, while the relative step of G falls as G grows. The steps therefore fall from about 0.66 % at code 0 to 0.52 % at code 15 (tt), and a wider span would push the largest step past 0.7 % at the fast corner. With code 8 eight steps above code 0 and seven below code 15, the upward span is the short one.
+### Budget
 
-## Results
+The reach around the default code must cover the spread of G over the specification's ranges plus three sigma of its mismatch, with no step above 0.7 % of G.
 
-From the `linearity` and `settle` benches of `signoff run signoff/biquad.toml` on 2026-12-23, with the capacitor arrays of that run.
+- Spread. G at code 4 spans -2.8 % (ss, 1.08 V, 85 C) to +0.4 % (ff, 1.32 V, 85 C, worst-case passives) of its typical value, a total of 3.2 %, or +-1.6 % about its centre (schematic gcodes runs over the three corners and five crossings, 2026-12-23, equal to the extracted core within 0.01 % at tt). Every miss of the earlier cuts was a fall in G, so the default code is 4, four steps above code 0 and eleven below code 15.
+- Mismatch. A breakdown with mismatch on one group of devices at a time (32 samples each, tt) gives a sigma over mean of G of about 0.8 %, most of it the fold mirror. Three sigma is 2.4 %.
+- Reach needed. Upward 2.8 + 2.4 = 5.2 %, downward 0.4 + 2.4 = 2.8 %.
+- Reach available. Upward 5.1 % at ss, 1.08 V, 85 C and 5.9 % or more at the three corners. Downward 1.9 % at that crossing and 2.2 % to 2.4 % at the three corners.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| G at code 8 | 1.3010 | 1.2873 | 1.3066 | 1.30 within 4 % |
-| Gain deviation, worst of codes 0, 8, 15 (%) | 0.75 | 2.73 | 0.43 | 2.0 |
-| Gain deviation at code 0, 8, 15 (%) | 0.70, 0.69, 0.75 | 1.73, 2.13, 2.73 | 0.43, 0.30, 0.18 | |
-| Largest trim step (%) | 0.67 | 0.63 | 0.70 | 0.7 |
-| Trim span against code 8 (%) | -4.89, +3.94 | -4.55, +3.66 | -5.14, +4.11 | -5, +5 |
-| Settling error (%) | 0.067 | 0.015 | 0.095 | 0.1 |
-| Output step (mV) | 260 | 256 | 261 | |
+The upward budget closes at the three corners and is 0.1 % short at the hottest low-supply crossing. The downward budget is short by about 0.5 %, so a sample more than about 2.7 sigma above the typical G at the corner with the highest G cannot be trimmed back. This is listed in `signoff/pending`.
+
+The residual after trim has three parts. A 1 % change of G moves the model's bandwidth by 8.7 %, so half of the largest step (0.32 %) is 2.8 % of bandwidth. The map's own error, the model against the transistors at tt, was 2.2 % on the extracted core at code 4 after one calibration (511.2 kHz). At the three corners the steps differ from the typical ones by at most about 0.03 % of G per step, 0.5 % of bandwidth over the two steps that slow needed. Together these are 5.5 %, inside the 6 % window. When hot at low supply the steps are about 0.1 % of G smaller, and the budget does not close there. The eight samples at slow trimmed to 491.0 to 514.7 kHz (`make mismatch`, 2026-12-23).

@@ -41,6 +41,21 @@ Each design failure met while building the filter, with its cause and fix. Figur
 - A fold mirror at L = 0.7 um lowered the mirror pole and took settling to 0.33 %. It stays at L = 0.5 um.
 - A follower at a gm/ID of 9 made the gain compressive (-1.8 % at tt, -3.7 % at slow). The follower runs near a gm/ID of 15, whose expansion partly cancels the compression of the pair, the degeneration and the current source. The linearity miss left at slow (code 15) comes from the follower current source, whose output conductance doubles at the top of the swing.
 
+## Amplifier, third cut
+
+The figures in this section come from single-corner runs of the amplifier benches on the schematic core (`signoff sim` with a development copy of the cells, 2026-12-23), unless a line names another run.
+
+- G at code 8 fell 5.4 % at ss, 1.08 V, 85 C. The sink XS2 of the VBD replica loop had VBD itself as its drain (0.10 V there) and left saturation, so the replica carried 3.8 uA instead of 4.8 uA and the fixed degeneration conductance fell with it. The loop node Z now sits a gate-source voltage above VBD, and the NMOS follower XLF drives VBD from it.
+- With the sink fixed, G still fell 3.6 % at that crossing. The fold ratio followed the drain voltage of XOP (output common mode less the diode voltage), which moves about 0.1 V over supply and temperature, by 3 %. Fold cascodes XCP and XCN, with VCN from two stacked diodes at the densities of XOP and XCP, hold that drain at the diode voltage. The fall at the worst crossing is now 2.8 % (code 4), and the rest is a supply dependence at high temperature that no single device carries.
+- Mismatch gave G a spread of 1.06 % (sigma over mean, 16 samples at tt). A breakdown with the kit's `mm_ok=0` on every device but one group (32 samples each) put 0.68 % on the fold mirror, 0.50 % on the replica sinks and 0.22 % on the bench mirror. The replica sinks now take their current from the source unit through XND, so the bench mirror moves replica and amplifier together, XRA and XRB are L = 1 um, and the fold diode is three fingers with a ratio of 14:3. Sigma over mean is now about 0.8 %, most of it the fold mirror.
+- A fold mirror at L = 1 um halved its mismatch but took the settling error to 0.75 %. It stays at L = 0.5 um.
+- The cascodes removed the compression of the uncascoded fold output, and the gain turned 2.7 % expansive at code 15, which is the follower's own curvature. The balance is set by the fold bias against the follower current: 14 tail units and 118 follower-source units. One tail unit either way moves the deviation at slow between compressive and expansive by about 1 %.
+- Moving the pair wells to their sources, to remove a supply dependence through the body effect, added the well capacitance to SP and SN. The degeneration RC then took the settling error to 0.14 % to 0.20 % at 1.08 V. The wells stay on VDD.
+- The degeneration wells followed the pair-source common mode through 200 kOhm, which drifted 9 mV for tens of nanoseconds after each step and read as 0.17 % of settling error at slow. The wells now sit on T, the quiet copy of the pair source in the bias.
+- At ff with worst-case passives the settling error was 0.144 %. The follower (100u/0.3u) coupled about 200 fF from output to input, and with the bench's 1 kOhm source and a gain above 1 this formed a slow mode of about 1 ns. The follower is 70u/0.25u (101 fF), and the error there is 0.058 %.
+- XS1, XS2 and XS3 were drawn as two fingers each for the common centroid while the schematic had one. The model's current differs with the finger count at L = 4 um, VBD moved from 0.195 V to 0.231 V and G at code 4 from 1.3006 to 1.2619 on the extracted core. The schematic now has the two fingers that are drawn, and the extracted core equals the schematic (G 1.3006, `linearity` bench, extracted, tt).
+- The extracted core from Magic has every finger as a device of its own (502 devices). A whole-filter transient of 1 us took 106 s on one thread against 28 s for the schematic. `scripts/merge_fingers.py` merges parallel fingers back into multi-finger devices (57 devices) and keeps every extracted capacitor, which brought the same run to 31 s with node voltages within 0.5 mV. The filter and core configurations simulate that netlist (`extracted`), which signoff compares with the schematic and with Magic's capacitance.
+
 ## Switches, second cut
 
 - With the output common mode at 0.8 V and X at 0.75 V, the CRf switch (NMOS 2 um, PMOS 28 um) reached 818 Ohm at slow over X's +-0.1 V window (`switch_ron` bench). Its PMOS is 40 um in nine fingers (573 Ohm at slow), which the clock generator still drives with 89 ps edges at slow.
@@ -53,19 +68,51 @@ Each design failure met while building the filter, with its cause and fix. Figur
 
 ## Crossings of the ranges
 
-`make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`). Its run on 2026-12-23 gave the figures below. The centre frequency held within 1 % at every crossing (998.7 kHz to 1010.1 kHz), and the switch and clock rows were met at every crossing.
+`make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Its run on 2026-12-23 on the extracted core gave the figures below. The switch, clock and bias-loop rows were met at every crossing.
 
-| Crossing | G at code 8 | Untrimmed bandwidth (kHz) | Trimmed bandwidth (kHz) | Peak gain (dB) | Settling (%) | Gain deviation (%) |
-|---|---|---|---|---|---|---|
-| ff, 1.08 V, 85 C | 1.253 | 690.4 | 543.8 (missed) | -0.85 | met | 1.19 |
-| ff, 1.08 V, -20 C | 1.301 | 527.2 | 500.8 | -0.06 | met | 1.51 |
-| ss, 1.08 V, 85 C | 1.230 | 753.7 | 622.4 (missed) | -2.04 (missed) | met | 2.13 (missed) |
-| ss, -20 C, best-case passives | 1.283 | 602.5 | 513.2 | -0.09 | met | 2.52 (missed) |
-| ff, 85 C, worst-case passives | 1.310 | 472.0 | 501.7 | -0.02 | 0.168 (missed) | 0.41 |
+| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Peak gain (dB) | Settling (%) | Gain deviation (%) |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C | not measured | not measured | not measured | 0.170 (missed) | 0.55 |
+| ff, 1.08 V, -20 C | not measured | not measured | not measured | 0.172 (missed) | 0.55 |
+| ss, 1.08 V, 85 C | not measured | not measured | not measured | 0.307 (missed) | 2.41 (missed) |
+| ss, -20 C, best-case passives | 510.3 | 576.0 | 0.16 | 0.218 (missed) | 1.21 |
+| ff, 85 C, worst-case passives | 502.9 | 480.1 | -0.02 | 0.025 | 0.78 |
 
-- G at code 8 falls by 5.4 % at ss, 1.08 V, 85 C and by 3.7 % at ff, 1.08 V, 85 C, while the trim reaches only 3.9 % above code 8. The cause is not analysed yet. The replica that sets VBD, which is meant to hold G over supply and temperature, is the first place to look. These misses are listed in `signoff/pending`.
-- The capacitor corners against the transistors (ss with best-case, ff with worst-case passives) moved the centre frequency by at most 1 %, because the parasitics that the arrays absorb are a small part of each branch.
+- At the three crossings at 1.08 V and 85 C or -20 C the trim bench failed its own baseline check, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench now keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C. These crossings have not been rerun and are listed.
+- Settling misses at every crossing at 1.08 V, with the same cause as at slow: the drawn wiring capacitance on the pair sources, pair drains and outputs.
+- G at the default code at the crossings is in `doc/amplifier.md`.
+
+## Mismatch at slow and fast
+
+`make mismatch` on 2026-12-23, extracted core, code from the published map for every sample. The trimmed bandwidth must lie within 470 to 530 kHz.
+
+| Corner, sample | Untrimmed bandwidth (kHz) | Code | f0 (kHz) | Trimmed bandwidth (kHz) | Peak gain (dB) |
+|---|---|---|---|---|---|
+| slow, nominal | 548.8 | 6 | 998.7 | 502.8 | 0.75 |
+| slow, 1 | 574.1 | 7 | 999.8 | 504.7 | 0.53 |
+| slow, 2 | 503.8 | 4 | 999.6 | 503.8 | 0.61 |
+| slow, 3 | 593.9 | 8 | 999.7 | 499.8 | 0.70 |
+| slow, 4 | 472.5 | 3 | 999.4 | 493.7 | 1.67 |
+| slow, 5 | 579.5 | 7 | 998.0 | 514.7 | 0.31 |
+| slow, 6 | 514.9 | 5 | 998.2 | 491.0 | 1.78 |
+| slow, 7 | 532.2 | 5 | 997.7 | 507.8 | 0.36 |
+| slow, 8 | 521.5 | 5 | 998.8 | 498.6 | 0.54 |
+| fast, nominal | 506.6 | 4 | 1005.2 | 506.6 | -0.11 |
+| fast, 1 | 516.4 | 5 | 1002.2 | 490.1 | 0.23 |
+| fast, 2 | 470.2 | 3 | 1003.2 | 494.9 | 0.12 |
+| fast, 3 | 548.7 | 6 | 1003.2 | 500.2 | 0.02 |
+| fast, 4 | not measured | | | | |
+| fast, 5 | 523.6 | 5 | 1001.8 | 500.4 | 0.01 |
+| fast, 6 | 483.4 | 3 | 1002.6 | 510.6 | -0.18 |
+| fast, 7 | 499.9 | 4 | 1002.8 | 499.9 | 0.07 |
+| fast, 8 | 491.8 | 4 | 1003.9 | 491.8 | 0.22 |
+
+- Every measured sample trims into the window. Sample 4 at fast failed the bench's baseline check (0.290 mV against a 9.608 mV peak, 3.0 % against 3 %) with the 3.5 us lead-in of that run. The lead-in is 4.5 us since, and the run has not been repeated, so the sample stays listed.
+- The untrimmed bandwidth at slow spreads over 472 to 594 kHz (sigma 42 kHz), about 0.9 % of G per sigma.
+- Two samples at slow peak at 1.7 dB after trim. The peak-gain row is judged at the nominal corners only, where it holds, but the peak is the least robust figure under mismatch.
 
 ## Run time
 
-One 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine. The whole `.ci/run` on a fresh clone of main, with an empty HOME, took 1199 s (20 minutes) on 8 cores and 110 CPU-minutes of user time, and ended SIGNOFF OPEN (2026-12-23). On 2 cores it is estimated at about 55 minutes (110 CPU-minutes over two cores), not run.
+A whole-filter transient of 1 us took 28 s on one thread with the schematic core, 106 s with Magic's extracted core and 31 s with the merged extracted core (2026-12-23). The trim bench at tt on the merged extracted core, untrimmed with a 1.2 us lead-in and no second run because the code stayed 4, took about 5 minutes of wall time on one thread against about 9 minutes for the two 8.55 us runs of the previous bench on the schematic, timed from the run logs and not measured side by side. Off 1.2 V and 27 C, and for every mismatch sample, the untrimmed run keeps the 4.5 us lead-in and the trimmed run starts from its end state with a 1.2 us lead-in.
+
+Before the core was drawn, one 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine. The whole `.ci/run` on a fresh clone of main, with an empty HOME, took 1199 s (20 minutes) on 8 cores and 110 CPU-minutes of user time, and ended SIGNOFF OPEN (2026-12-23). On 2 cores it is estimated at about 55 minutes (110 CPU-minutes over two cores), not run.
