@@ -280,7 +280,7 @@ def mos_group(cells, row, number, members):
     start = x = row.right + spacing(row, kind, bulk)
     lowest = highest = 0.0
     for cell_name, size in placed:
-        cell, active, pins = cells.mos(cell_name, size["kind"], size["w"], size["l"], size["ng"])
+        _, active, pins = cells.mos(cell_name, size["kind"], size["w"], size["l"], size["ng"])
         height = active.height()
         y = -snap(height / 2) if height > 0.3 else -0.15
         dx = x - active.left + (0.31 if pmos else 0.0)
@@ -299,7 +299,7 @@ def mos_group(cells, row, number, members):
     tap_name = f"tap_{row.name}_{number}"
     width = snap(x_end - start + 1.6)
     tap_y = snap(lowest - 0.35 - 0.78)
-    cell, pins = cells.tap(tap_name, "ntap1" if pmos else "ptap1", width)
+    _, pins = cells.tap(tap_name, "ntap1" if pmos else "ptap1", width)
     row.places.append((tap_name, start - 0.8, tap_y))
     for _, px, y0, y1 in pins:
         row.pins.append((bulk, px + start - 0.8, y0 + tap_y, y1 + tap_y, "down"))
@@ -320,7 +320,7 @@ def resistor_group(cells, row, number, members):
     joints = {}
     for position, (device, size, index) in enumerate(placed):
         cell_name = f"dummy_{row.name}_{number}_{position}" if device == "dummy" else f"{device}_{index}"
-        cell, pins = cells.resistor(cell_name, size["w"], size["l"])
+        _, pins = cells.resistor(cell_name, size["w"], size["l"])
         y = -snap(size["l"] / 2)
         row.places.append((cell_name, x, y))
 

@@ -34,6 +34,12 @@ The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.p
 | Peak gain after trim | -1 to 1 dB | -0.22 | 0.75 | -0.11 | extracted core, runs A and B |
 | Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.4 | 17.5 | 17.5 | extracted core, runs A and B |
 | Impulse-response tail after trim | at most -40 dB | -51.9 | -62.4 | -51.0 | extracted core, runs A and B |
+| -3 dB bandwidth after trim, 8 mismatch samples at tt | 470 to 530 kHz | 494.2 to 510.0 | | | extracted core, run E |
+| Untrimmed bandwidth spread, sigma over mean, 8 samples at tt (reported) | none | 7.1 % | | | extracted core, run E |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | -0.23 | | | extracted core, run E |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.364 | | | extracted core, run E |
+| Bias start-up after a 1 us supply ramp | at most 3 us | | | 0.92 at worst (slow) | extracted core, run E |
+| VBD overshoot after a 10 % bench-current step | at most 20 % | | | 0.0005 at worst (fast) | extracted core, run E |
 | Amplifier settling error | at most 0.1 % | 0.099 | 0.217 (open) | 0.052 | extracted core, run C |
 | Amplifier gain deviation over +-200 mV | at most 2 % | 0.75 | 1.65 | 0.76 | extracted core, run D |
 | G at code 4 | | 1.3006 | 1.2886 | 1.3046 | extracted core, run D |
@@ -45,8 +51,9 @@ The runs, all on 2026-12-23:
 - B: `make mismatch` (the trim bench at slow and fast, nominal and 8 samples each). One sample at fast failed the bench's own baseline check with the 3.5 us lead-in of that run, and the lead-in is 4.5 us since.
 - C: `signoff sim signoff/biquad.toml settle --corner tt,slow,fast --samples 0`.
 - D: `signoff sim signoff/biquad.toml linearity --corner tt,slow,fast`.
+- E: `.ci/run` on a fresh clone of commit 559d546 with an empty HOME (`make check`, whole `signoff run` of both configurations). It ended `SIGNOFF OPEN biquad` (open: settling at slow and the model agreement row) and `SIGNOFF PASS core`, and exited 0 in 1237 s on 8 cores with 94 CPU-minutes. Its tt, slow and fast figures of the rows above equal those of runs A to D.
 
-The settling row misses at slow on the extracted core, where the schematic gives 0.070 %. The drawn wiring on the pair sources, the pair drains and the outputs is several times the estimate, and the layout is not compacted yet. The pilot-gain, power, bias-loop, switch and clock rows, the eight mismatch samples at tt and the core's own configuration run in `make check`. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
+The settling row misses at slow on the extracted core, where the schematic gives 0.070 %. The drawn wiring on the pair sources, the pair drains and the outputs is several times the estimate, and the layout is not compacted yet. The core's own configuration (DRC, LVS, extraction and the gain deviation on the extracted core) passes in run E. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
 
 The amplifier's gain at every code and corner, its headroom and its trim budget are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, and the mismatch table are in `doc/design-notes.md`.
 

@@ -115,4 +115,6 @@ The figures in this section come from single-corner runs of the amplifier benche
 
 A whole-filter transient of 1 us took 28 s on one thread with the schematic core, 106 s with Magic's extracted core and 31 s with the merged extracted core (2026-12-23). The trim bench at tt on the merged extracted core, untrimmed with a 1.2 us lead-in and no second run because the code stayed 4, took about 5 minutes of wall time on one thread against about 9 minutes for the two 8.55 us runs of the previous bench on the schematic, timed from the run logs and not measured side by side. Off 1.2 V and 27 C, and for every mismatch sample, the untrimmed run keeps the 4.5 us lead-in and the trimmed run starts from its end state with a 1.2 us lead-in.
 
+The whole `.ci/run` on a fresh clone of commit 559d546, with an empty HOME, took 1237 s on 8 cores and 94 CPU-minutes of user time, and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the core (2026-12-23).
+
 Before the core was drawn, one 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine. The whole `.ci/run` on a fresh clone of main, with an empty HOME, took 1199 s (20 minutes) on 8 cores and 110 CPU-minutes of user time, and ended SIGNOFF OPEN (2026-12-23). On 2 cores it is estimated at about 55 minutes (110 CPU-minutes over two cores), not run.
