@@ -53,7 +53,7 @@ The runs, all on 2026-12-23:
 - D: `signoff sim signoff/biquad.toml linearity --corner tt,slow,fast`.
 - E: `.ci/run` on a fresh clone of commit 559d546 with an empty HOME (`make check`, whole `signoff run` of both configurations). It ended `SIGNOFF OPEN biquad` (open: settling at slow and the model agreement row) and `SIGNOFF PASS core`, and exited 0 in 1237 s on 8 cores with 94 CPU-minutes. Its tt, slow and fast figures of the rows above equal those of runs A to D.
 
-The settling row misses at slow on the extracted core, where the schematic gives 0.070 %. The drawn wiring on the pair sources, the pair drains and the outputs is several times the estimate, and the layout is not compacted yet. The core's own configuration (DRC, LVS, extraction and the gain deviation on the extracted core) passes in run E. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
+The settling row misses at slow on the extracted core, where the schematic gives 0.070 %. The drawn wiring on the pair sources, the pair drains and the outputs is several times the estimate (106, 75 and 198 fF), and the layout is not yet arranged to shorten those nets. The core's own configuration (DRC, LVS, extraction and the gain deviation on the extracted core) passes in run E. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
 
 The amplifier's gain at every code and corner, its headroom and its trim budget are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, and the mismatch table are in `doc/design-notes.md`.
 
