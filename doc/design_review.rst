@@ -163,7 +163,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
    * - The trimmed bandwidth was judged over mismatch at tt only.
      - serious
      - ``make mismatch`` at slow and fast with the published map.
-     - Table in ``doc/design-notes.md``; one sample unmeasured, listed.
+     - Table in ``doc/design-notes.md``: every sample trims into the window.
+       Two samples at slow peak above 1 dB after trim; listed.
    * - The stability and start-up of the VBD replica loop were never shown.
      - serious
      - ``bias_loop`` bench: supply ramp and a 10 % current step.

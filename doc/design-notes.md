@@ -72,44 +72,44 @@ The figures in this section come from single-corner runs of the amplifier benche
 
 | Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Peak gain (dB) | Settling (%) | Gain deviation (%) |
 |---|---|---|---|---|---|
-| ff, 1.08 V, 85 C | not measured | not measured | not measured | 0.170 (missed) | 0.55 |
-| ff, 1.08 V, -20 C | not measured | not measured | not measured | 0.172 (missed) | 0.55 |
-| ss, 1.08 V, 85 C | not measured | not measured | not measured | 0.307 (missed) | 2.41 (missed) |
+| ff, 1.08 V, 85 C | 519.3 | 603.4 | -0.36 | 0.170 (missed) | 0.55 |
+| ff, 1.08 V, -20 C | 498.2 | 523.4 | 0.01 | 0.172 (missed) | 0.55 |
+| ss, 1.08 V, 85 C | 521.5 | 621.3 | -0.28 | 0.307 (missed) | 2.41 (missed) |
 | ss, -20 C, best-case passives | 510.3 | 576.0 | 0.16 | 0.218 (missed) | 1.21 |
 | ff, 85 C, worst-case passives | 502.9 | 480.1 | -0.02 | 0.025 | 0.78 |
 
-- At the three crossings at 1.08 V and 85 C or -20 C the trim bench failed its own baseline check, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench now keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C. These crossings have not been rerun and are listed.
+- In the first run the trim bench failed its own baseline check at the three crossings at 1.08 V with 85 C or -20 C, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench now keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C, and a rerun of the trim bench at those three crossings (`scripts/crossings.py --bench trim --corner ...`, 2026-12-23) gave the figures in the table. The centre frequency held within 0.3 % there.
 - Settling misses at every crossing at 1.08 V, with the same cause as at slow: the drawn wiring capacitance on the pair sources, pair drains and outputs.
 - G at the default code at the crossings is in `doc/amplifier.md`.
 
 ## Mismatch at slow and fast
 
-`make mismatch` on 2026-12-23, extracted core, code from the published map for every sample. The trimmed bandwidth must lie within 470 to 530 kHz.
+`make mismatch` on 2026-12-23, extracted core, with the 4.5 us lead-in, code from the published map for every sample. The trimmed bandwidth must lie within 470 to 530 kHz.
 
 | Corner, sample | Untrimmed bandwidth (kHz) | Code | f0 (kHz) | Trimmed bandwidth (kHz) | Peak gain (dB) |
 |---|---|---|---|---|---|
-| slow, nominal | 548.8 | 6 | 998.7 | 502.8 | 0.75 |
-| slow, 1 | 574.1 | 7 | 999.8 | 504.7 | 0.53 |
-| slow, 2 | 503.8 | 4 | 999.6 | 503.8 | 0.61 |
-| slow, 3 | 593.9 | 8 | 999.7 | 499.8 | 0.70 |
-| slow, 4 | 472.5 | 3 | 999.4 | 493.7 | 1.67 |
+| slow, nominal | 548.7 | 6 | 998.7 | 502.8 | 0.75 |
+| slow, 1 | 574.2 | 7 | 999.8 | 504.7 | 0.53 |
+| slow, 2 | 503.9 | 4 | 1000.0 | 503.9 | 0.61 |
+| slow, 3 | 590.8 | 8 | 1002.1 | 499.1 | 0.72 |
+| slow, 4 | 471.4 | 3 | 999.4 | 493.7 | 1.67 |
 | slow, 5 | 579.5 | 7 | 998.0 | 514.7 | 0.31 |
 | slow, 6 | 514.9 | 5 | 998.2 | 491.0 | 1.78 |
-| slow, 7 | 532.2 | 5 | 997.7 | 507.8 | 0.36 |
-| slow, 8 | 521.5 | 5 | 998.8 | 498.6 | 0.54 |
-| fast, nominal | 506.6 | 4 | 1005.2 | 506.6 | -0.11 |
-| fast, 1 | 516.4 | 5 | 1002.2 | 490.1 | 0.23 |
-| fast, 2 | 470.2 | 3 | 1003.2 | 494.9 | 0.12 |
+| slow, 7 | 531.9 | 5 | 997.7 | 507.8 | 0.36 |
+| slow, 8 | 521.4 | 5 | 998.8 | 498.6 | 0.54 |
+| fast, nominal | 505.7 | 4 | 1002.7 | 505.7 | -0.08 |
+| fast, 1 | 515.7 | 5 | 1002.2 | 490.1 | 0.23 |
+| fast, 2 | 470.3 | 3 | 1003.2 | 494.9 | 0.12 |
 | fast, 3 | 548.7 | 6 | 1003.2 | 500.2 | 0.02 |
-| fast, 4 | not measured | | | | |
-| fast, 5 | 523.6 | 5 | 1001.8 | 500.4 | 0.01 |
-| fast, 6 | 483.4 | 3 | 1002.6 | 510.6 | -0.18 |
-| fast, 7 | 499.9 | 4 | 1002.8 | 499.9 | 0.07 |
-| fast, 8 | 491.8 | 4 | 1003.9 | 491.8 | 0.22 |
+| fast, 4 | 448.3 | 2 | 1002.5 | 499.2 | 0.02 |
+| fast, 5 | 523.8 | 5 | 1001.8 | 500.4 | 0.01 |
+| fast, 6 | 483.3 | 3 | 1002.6 | 510.6 | -0.18 |
+| fast, 7 | 499.5 | 4 | 1002.0 | 499.5 | 0.06 |
+| fast, 8 | 491.7 | 4 | 1003.6 | 491.7 | 0.22 |
 
-- Every measured sample trims into the window. Sample 4 at fast failed the bench's baseline check (0.290 mV against a 9.608 mV peak, 3.0 % against 3 %) with the 3.5 us lead-in of that run. The lead-in is 4.5 us since, and the run has not been repeated, so the sample stays listed.
-- The untrimmed bandwidth at slow spreads over 472 to 594 kHz (sigma 42 kHz), about 0.9 % of G per sigma.
-- Two samples at slow peak at 1.7 dB after trim. The peak-gain row is judged at the nominal corners only, where it holds, but the peak is the least robust figure under mismatch.
+- Every sample trims into the window. An earlier run of the same target with a 3.5 us lead-in lost sample 4 at fast to the bench's baseline check (0.290 mV against a 9.608 mV peak, 3.0 % against 3 %), which is why the lead-in is 4.5 us.
+- The untrimmed bandwidth at slow spreads over 471 to 591 kHz (sigma 42 kHz), about 0.9 % of G per sigma.
+- Samples 4 and 6 at slow peak at 1.67 dB and 1.78 dB after trim. The specification judges the peak gain at the corners, where it holds, and `scripts/mismatch.py` marks these samples as misses all the same. The peak is the least robust figure under mismatch, and these two are listed.
 
 ## Run time
 
