@@ -47,13 +47,13 @@ XLOAD vddl 0 outp outn lp1 lp1b lp2 lp2b nextstage
 * X, Y and the switched plates, the next stage's included, touch only
 * capacitors and open switches at the operating point, so they start where
 * .ic puts them. The values are those at the end of phase 2 in a settled run
-* at the typical corner, with VCMI and Y moving with the supply (0.27 V and
-* 0.42 V at 1.08 V and 1.32 V). The trim bench replaces them with the end
+* at the typical corner, with VCMI and Y moving with the supply (0.25 V and
+* 0.39 V at 1.08 V and 1.32 V). The trim bench replaces them with the end
 * state of an earlier run.
-.param vcmi_start={0.3481+0.6*(vdd-1.2)}
-.param xp_start=0.7716 xn_start=0.7716
-.param yp_start={vcmi_start-0.0171} yn_start={vcmi_start-0.0171}
-.param loadp_start=0.8406 loadn_start=0.8406
+.param vcmi_start={0.3191+0.57*(vdd-1.2)}
+.param xp_start=0.7464 xn_start=0.7464
+.param yp_start={vcmi_start-0.0125} yn_start={vcmi_start-0.0125}
+.param loadp_start=0.8115 loadn_start=0.8115
 .ic v(xdut.xp)={xp_start} v(xdut.r1p)={xp_start} v(xdut.rfp)={xp_start}
 .ic v(xdut.xn)={xn_start} v(xdut.r1n)={xn_start} v(xdut.rfn)={xn_start}
 .ic v(xdut.yp)={yp_start} v(xdut.yn)={yn_start}

@@ -1,6 +1,6 @@
 * Voltage-combiner amplifier
 
-.subckt amp VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 VBP VBD VCN DW
+.subckt amp VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 VBP VBD VCN DW VBS
 
 * PMOS followers, wells on their outputs
 * 70u/0.25u at 2.5 uA/um (gm/ID near 11) for 2.4 mS of output conductance. A larger
@@ -11,14 +11,16 @@ XFP VSS INP OUTP OUTP sg13_lv_pmos w=70u l=0.25u ng=14
 XFN VSS INN OUTN OUTN sg13_lv_pmos w=70u l=0.25u ng=14
 + as=14.8p ad=13.3p ps=85.92u pd=75.32u
 
-* follower current sources, 118 units of 5u/0.5u
-* The units run at 0.67 uA/um so that XSP stays saturated at the top of the swing at
-* the slow corner. Their count sets the follower current (about 175 uA) against the fold
-* current, which balances the follower's expansion against the pair's compression.
-XSP OUTP VBP VDD VDD sg13_lv_pmos w=590u l=0.5u ng=118
-+ as=113.6p ad=112.1p ps=645.4u pd=634.8u
-XSN OUTN VBP VDD VDD sg13_lv_pmos w=590u l=0.5u ng=118
-+ as=113.6p ad=112.1p ps=645.4u pd=634.8u
+* follower current sources, 60 units of 5u/0.5u on their own gate VBS
+* The units run at 1.33 uA/um, twice the density of the other sources, so XSP puts half
+* the drain and overlap capacitance on the output that 118 units at 0.67 uA/um did. That
+* capacitance set the settling error at slow. VCMI sits lower to keep XSP saturated at
+* the top of the swing. The current, about 390 uA, less the fold current leaves about
+* 175 uA in the follower, which balances its expansion against the pair's compression.
+XSP OUTP VBS VDD VDD sg13_lv_pmos w=300u l=0.5u ng=60
++ as=58.5p ad=57p ps=333.4u pd=322.8u
+XSN OUTN VBS VDD VDD sg13_lv_pmos w=300u l=0.5u ng=60
++ as=58.5p ad=57p ps=333.4u pd=322.8u
 
 * pair tail sources, 14 units, 47 uA
 XTP SP VBP VDD VDD sg13_lv_pmos w=70u l=0.5u ng=14

@@ -1,17 +1,25 @@
 * Amplifier bias
 
-.subckt bias VDD VSS IBIAS VBP VBD VCMI VCN T
+.subckt bias VDD VSS IBIAS VBP VBD VCMI VCN T VBS
 
 * bench current into an NMOS diode
-XNI IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XNI IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * PMOS reference
-* 8 % narrower than XNI because its drain sits higher
-XNP VBP IBIAS VSS VSS sg13_lv_nmos w=3.7u l=1u ng=2
-+ as=1.258p ad=0.703p ps=8.76u pd=4.46u
-* unit of every amplifier current source: 5u/0.5u at 3.3 uA
+* 5 % narrower than XNI because its drain sits higher
+XNP VBP IBIAS VSS VSS sg13_lv_nmos w=7.62u l=4u ng=2
++ as=2.591p ad=1.448p ps=16.6u pd=8.38u
+* unit of the tail, replica and cascode-bias sources: 5u/0.5u, three of them on the reference
 XPB VBP VBP VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3
++ as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* follower source reference, 20 uA into three units, twice the density of XPB
+* XNS is twice XNP, 0.3 % narrower to set G at code 4 at tt. The follower current has a
+* mirror of its own, so XNI, XNP and XNS are L = 4 um and large: at L = 1 um their
+* mismatch gave G a sigma of 1.6 %.
+XNS VBS IBIAS VSS VSS sg13_lv_nmos w=15.2u l=4u ng=4
++ as=4.028p ad=2.888p ps=24.92u pd=16.72u
+XPS VBS VBS VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3
 + as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
 * VBD replica
@@ -55,7 +63,11 @@ XLF VDD Z VBD VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XS3 VBD ND VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * loop compensation, dominant pole on Z
-XCBD Z VSS cap_cmim w=18u l=18u
+* At 18u square the loop node moved about 0.4 mV in the 40 ns after a filter step, which
+* moves VBD and G and read as settling error. 65u by 27u, over the bias rows, slows that
+* drift and keeps the start-up at slow near 1.4 us. It stays lower than XCCM, whose
+* top-plate strap runs above it.
+XCBD Z VSS cap_cmim w=65u l=27u
 
 * fold cascode bias, 30 uA
 * Two diodes at the current densities of XOP and XCP put VCN one XCP gate-source voltage
@@ -69,12 +81,13 @@ XCN2 CM CM VSS VSS sg13_lv_nmos w=9u l=0.5u ng=1
 + as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * VCMI divider
-* VCMI is 0.46 of the difference between VDD and the gate-source voltage of the
-* follower replica XCD, so the output common mode stays near 0.8 V at every corner.
+* VCMI is 0.42 of the difference between VDD and the gate-source voltage of the
+* follower replica XCD, so the output common mode stays near 0.8 V at every corner and
+* XSP keeps about 0.15 V at the top of the swing at slow.
 XCD A A VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XR1 A VCMI VSS rhigh w=0.5u l=55.75u
-XR2 VCMI VSS VSS rhigh w=0.5u l=47.25u
+XR1 A VCMI VSS rhigh w=0.5u l=59.74u
+XR2 VCMI VSS VSS rhigh w=0.5u l=43.26u
 * decoupling for the CR2 charge dumped every cycle
 XCCM VCMI VSS cap_cmim w=31u l=31u
 

@@ -137,8 +137,10 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - The replica sink left saturation on VBD (0.10 V); the loop node now sits
        a gate-source voltage higher. The fold ratio followed the output common
        mode; fold cascodes hold it. The default code is 4.
-     - ``gcodes`` runs at every corner and crossing in ``doc/amplifier.md``.
-       Still -2.8 % at that crossing; listed in ``signoff/pending``.
+     - G at code 4 from the ``linearity`` bench at every corner and crossing
+       (``make crossings``) in ``doc/amplifier.md``. Still -2.9 % at that
+       crossing, +-1.6 % about the centre of the span; listed in
+       ``signoff/pending``.
    * - Four binary devices could not reach +5 % in steps of 0.7 %, and the
        mismatch of G was about 1 % per sigma.
      - serious
@@ -146,20 +148,27 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        replica pair, fold diode of three fingers), default code 4, budget
        written with its arithmetic.
      - Budget in ``doc/amplifier.md``; ``make mismatch`` table in
-       ``doc/design-notes.md``. Short of 3 sigma at the crossing hot at low
-       supply; listed.
+       ``doc/design-notes.md``. The follower sources' own reference, which
+       closed the settling row, raised the sigma of G to about 1.2 %, and the
+       reach covers about 1.8 sigma downward at fast and at the crossings;
+       listed.
    * - Gain deviation 2.73 % at slow, code 15.
      - serious
      - Follower sources at 0.67 uA/um, fold bias balanced against the follower.
-     - Row ``gain_linearity``: 1.65 % at slow on the extracted core. 2.41 % at
-       ss, 1.08 V, 85 C is listed.
+     - Row ``gain_linearity``: 1.45 % at slow on the extracted core. 2.002 % at
+       ss, 1.08 V, 85 C is listed; a lower VCMI that cured it cost settling
+       (``doc/design-notes.md``, fourth cut).
    * - Settling 0.095 % at fast and 0.168 % at ff with worst-case passives.
      - serious
      - The slow parts were the degeneration wells through 200 kOhm and the
        follower's output-to-input capacitance into the bench source; wells on
-       T, smaller follower.
-     - Row ``settling``: met on the schematic, missed at slow on the extracted
-       core (0.217 %) through the drawn wiring; listed.
+       T, smaller follower. On the extracted core: source and drain stubs
+       from the strip ends only, follower sources at twice the current
+       density on their own reference with VCMI lowered for their headroom,
+       and a larger dominant-pole capacitor in the VBD loop.
+     - Row ``settling`` on the extracted core at tt, slow and fast (three
+       attempts in ``doc/design-notes.md``): 0.039, 0.054 and 0.020 %. Three
+       crossings at 1.08 V still miss (0.118 to 0.151 %); listed.
    * - The trimmed bandwidth was judged over mismatch at tt only.
      - serious
      - ``make mismatch`` at slow and fast with the published map.

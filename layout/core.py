@@ -21,14 +21,14 @@ GRID = 0.005
 # (of its length for a resistor). Every group, split by "|" or by a change of well or
 # device kind, has a dummy at each end.
 ROWS = [
-    ("bias", ["XS1", "XS2", "XND", "XND", "XS3", "XS3", "XND", "XND", "XS2", "XS1", "|", "XNI", "XNP", "|",
+    ("bias", ["XS1", "XS2", "XND", "XND", "XS3", "XS3", "XND", "XND", "XS2", "XS1", "|", "XNS", "XNP", "XNI", "XNI", "XNP", "XNS", "|",
               "XLF", "XCN1", "XCN2", "XI0N", "XI1N", "XI2N", "XI3N"]),
     ("fold", ["XOP", "XMP", "XOP", "|", "XON", "XMN", "XON", "|", "XCP", "XCN", "XCN", "XCP", "|",
               "XR1", "XR2", "XR2", "XR1", "XR1", "XR2", "XR2", "XR1", "XR1", "XR2", "XR2", "XR1"]),
     ("replica", ["XRB", "XRA", "XRB", "XRB", "XRA", "XRB", "|", "XRP", "XCD", "XI0P", "XI1P", "XI2P", "XI3P", "|",
                  "XRR", "XDF", "XD3", "XD2", "XD1", "XD0", "XD1", "XD2", "XD3", "XDF", "XRR"]),
     ("pair", ["XPP", "XPN", "XPN", "XPP", "XPP", "XPN", "XPN", "XPP", "|",
-              "XTP", "XTN", "XRS", "XPB", "XRT", "XCS", "XTN", "XTP"]),
+              "XTP", "XTN", "XRS", "XPB", "XPS", "XRT", "XCS", "XTN", "XTP"]),
     ("followers", ["XFP", "XFN", "XFP"]),
     ("sources_low", ["XSN", "XSP"]),
     ("sources_high", ["XSP", "XSN"]),
@@ -480,15 +480,20 @@ def wire(rows, capacitors, top, ports):
         for net, x, y0, y1, side in row.pins:
             y0, y1 = y0 + offset, y1 + offset
             ty = track_y[(row.name, side, net)]
-            count = max(1, int((y1 - y0 - 0.12 + 0.23) / 0.42))
-            first = snap((y0 + y1) / 2 - (count - 1) * 0.21)
+            # Two vias at the end of the strip that faces the track. A Metal2 stub along the
+            # whole strip doubled the source-drain coupling of every multi-finger device.
+            count = min(2, max(1, int((y1 - y0 - 0.12 + 0.23) / 0.42)))
+            if side == "up":
+                first = snap(y1 - 0.05 - VIA - (count - 1) * 0.42) if y1 - y0 > 1.0 else snap((y0 + y1) / 2 - (count - 1) * 0.21)
+            else:
+                first = snap(y0 + 0.05 + VIA) if y1 - y0 > 1.0 else snap((y0 + y1) / 2 - (count - 1) * 0.21)
             for n in range(count):
                 via(top, "Via1", x, first + n * 0.42)
-            y0, y1 = min(y0, first - VIA - 0.05), max(y1, first + (count - 1) * 0.42 + VIA + 0.05)
+            low, high = first - VIA - 0.05, first + (count - 1) * 0.42 + VIA + 0.05
             if side == "up":
-                rect(top, "Metal2", x - STUB, y0, x + STUB, ty + VIA + 0.05)
+                rect(top, "Metal2", x - STUB, low, x + STUB, ty + VIA + 0.05)
             else:
-                rect(top, "Metal2", x - STUB, ty - VIA - 0.05, x + STUB, y1)
+                rect(top, "Metal2", x - STUB, ty - VIA - 0.05, x + STUB, high)
             via(top, "Via2", x, ty)
         y = row.top + 1.2 + TRACK_PITCH * (up_count - 1) + TRACK_WIDTH / 2 + offset + 0.6
 

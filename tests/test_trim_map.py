@@ -25,7 +25,7 @@ def test_code_rises_with_the_measured_bandwidth():
 
 
 BEYOND_REACH = pytest.mark.xfail(
-    strict=True, reason="listed miss: G 4 % above design lies beyond the 2.4 % of downward reach "
+    strict=True, reason="listed miss: G 4 % above design lies beyond the 2.3 % of downward reach "
     "from the default code, which sits low because every spread of G seen is a fall")
 
 

@@ -26,37 +26,39 @@ The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.p
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 980 to 1020 kHz | 1002.1 | 998.7 | 1002.7 | extracted core, run E |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 511.2 | 502.8 | 505.7 | extracted core, run E |
-| -3 dB bandwidth at code 4 (reported) | none | 511.2 | 548.7 | 505.7 | extracted core, run E |
-| Trim code chosen | | 4 | 6 | 4 | extracted core, run E |
-| Peak gain after trim | -1 to 1 dB | -0.22 | 0.75 | -0.08 | extracted core, run E |
-| Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.4 | 17.5 | 17.5 | extracted core, run E |
-| Impulse-response tail after trim | at most -40 dB | -51.9 | -62.4 | -62.6 | extracted core, run E |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 494.2 to 510.0 (run E) | 491.0 to 514.7 (run B) | 490.1 to 510.6 (run B) | extracted core |
-| Untrimmed bandwidth spread, sigma over mean, 8 samples at tt (reported) | none | 7.1 % | | | extracted core, run E |
-| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | -0.23 | | | extracted core, run E |
-| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.364 | | | extracted core, run E |
-| Bias start-up after a 1 us supply ramp | at most 3 us | | 0.92 (the worst corner) | | extracted core, run E |
-| VBD overshoot after a 10 % bench-current step | at most 20 % | | | 0.0005 (the worst corner) | extracted core, run E |
-| Amplifier settling error | at most 0.1 % | 0.099 | 0.217 (open) | 0.052 | extracted core, run E |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.75 | 1.65 | 0.76 | extracted core, run E |
-| G at code 4 | | 1.3006 | 1.2886 | 1.3046 | extracted core, run E |
-| Core supply current with the bench current | | 1039 uA | 901 uA | 1159 uA | extracted core, run E |
+| Centre frequency after trim | 980 to 1020 kHz | 1001.3 | 998.9 | 1002.7 | extracted core, runs G (tt) and F |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 492.3 | 509.2 | 496.7 | extracted core, runs G and F |
+| -3 dB bandwidth at code 4 (reported) | none | 492.3 | 531.3 | 496.7 | extracted core, runs G and F |
+| Trim code chosen | | 4 | 5 | 4 | extracted core, runs G and F |
+| Peak gain after trim | -1 to 1 dB | 0.08 | 0.64 | 0.06 | extracted core, runs G and F |
+| Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.7 | 17.4 | 17.6 | extracted core, runs G and F |
+| Impulse-response tail after trim | at most -40 dB | -54.7 | -63.2 | -61.6 | extracted core, runs G and F |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 499.8 to 512.3 (run H) | 490.2 to 510.9 (run F) | 487.9 to 513.7 (run F) | extracted core |
+| Untrimmed bandwidth spread, sigma over mean, 8 samples at tt (reported) | none | 9.8 % | | | extracted core, run H |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.05 | | | extracted core, run G |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.335 | | | extracted core, run G |
+| Bias start-up after a 1 us supply ramp | at most 3 us | 1.02 | 1.43 | 0.75 | extracted core, run G |
+| VBD overshoot after a 10 % bench-current step | at most 20 % | 0 | 0.0006 | 0 | extracted core, run G |
+| Amplifier settling error | at most 0.1 % | 0.039 | 0.054 | 0.020 | extracted core, run G |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.86 | 1.45 | 0.81 | extracted core, run G |
+| G at code 4 | | 1.2990 | 1.2875 | 1.3026 | extracted core, run G |
+| Core supply current with the bench current | | 1015 uA | 926 uA | 1087 uA | extracted core, run G |
 
-The runs, all on 2026-12-23:
+The runs, all on 2026-12-23, on the committed design:
 
-- A: `signoff sim signoff/biquad.toml trim --corner tt --samples 0` (a copy of the configuration), which the plot below is drawn from. Its figures equal those of run E at tt.
-- B: `make mismatch` (the trim bench at slow and fast, nominal and 8 samples each), table in `doc/design-notes.md`. Two samples at slow peak at 1.67 dB and 1.78 dB after trim. The specification judges peak gain at the corners, where it holds, and the table's script marks these samples all the same.
-- E: `.ci/run` on a fresh clone of commit 559d546 with an empty HOME (`make check`, whole `signoff run` of both configurations). It ended `SIGNOFF OPEN biquad` (open: settling at slow and the model agreement row) and `SIGNOFF PASS core`, and exited 0 in 1237 s on 8 cores with 94 CPU-minutes.
+- F: `make mismatch` (the trim bench at slow and fast, nominal and 8 samples each), table in `doc/design-notes.md`.
+- G: `signoff sim signoff/biquad.toml BENCH --corner ... --samples 0` for the benches trim and tone (tt), power (tt), settle, linearity and bias_loop (tt, slow and fast), each with its own `--out` folder. The plot below is drawn from its trim run.
+- H: `signoff sim signoff/biquad.toml trim --corner tt --samples 8`, the eight samples that the sign-off judges at tt.
 
-The settling row misses at slow on the extracted core, where the schematic gives 0.070 %. The drawn wiring on the pair sources, the pair drains and the outputs is several times the estimate (106, 75 and 198 fF), and the layout is not yet arranged to shorten those nets. The core's own configuration (DRC, LVS, extraction and the gain deviation on the extracted core) passes in run E. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
+`.ci/run` runs the same benches in the whole `signoff run`; its figures are not copied here.
+
+The settling row, which the drawn core first missed at slow (0.217 %), now holds at the three corners: the follower sources run at twice the unit current density on a reference of their own, and the VBD loop's capacitor is larger (`doc/design-notes.md`, fourth cut). Three crossings at 1.08 V still miss it and are listed. The core's own configuration (DRC, LVS, extraction and the gain deviation on the extracted core) is the second sign-off of `make check`. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
 
 The amplifier's gain at every code and corner, its headroom and its trim budget are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, and the mismatch table are in `doc/design-notes.md`.
 
 ![Trimmed response at tt against the H(z) model](doc/response_tt.png)
 
-The plot is written by `make plot` (`scripts/plot_response.py`) from the typical run A.
+The plot is written by `make plot` (`scripts/plot_response.py`) from the typical trim run of run G.
 
 ![Core layout](doc/core_layout.png)
 

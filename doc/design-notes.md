@@ -56,6 +56,20 @@ The figures in this section come from single-corner runs of the amplifier benche
 - XS1, XS2 and XS3 were drawn as two fingers each for the common centroid while the schematic had one. The model's current differs with the finger count at L = 4 um, VBD moved from 0.195 V to 0.231 V and G at code 4 from 1.3006 to 1.2619 on the extracted core. The schematic now has the two fingers that are drawn, and the extracted core equals the schematic (G 1.3006, `linearity` bench, extracted, tt).
 - The extracted core from Magic has every finger as a device of its own (502 devices). A whole-filter transient of 1 us took 106 s on one thread against 28 s for the schematic. `scripts/merge_fingers.py` merges parallel fingers back into multi-finger devices (57 devices) and keeps every extracted capacitor, which brought the same run to 31 s with node voltages within 0.5 mV. The filter and core configurations simulate that netlist (`extracted`), which signoff compares with the schematic and with Magic's capacitance.
 
+## Amplifier, fourth cut: settling on the extracted core
+
+The drawn core missed the settling row at slow (0.217 %, limit 0.1 %, `.ci/run` of commit 79af9b6) where the schematic gave 0.070 %. Unless a line says otherwise, the figures below are from single-corner runs of the `settle` bench on the extracted core at slow (`signoff sim` with a copy of the filter's configuration, 2026-12-23).
+
+- Attempt 1, layout. Every source and drain strip had a Metal2 stub along its whole length, which doubled the coupling between neighbouring strips of every multi-finger device. The stubs now start at two vias at the strip's end nearest its track. The wiring fell from 1380 fF to 1187 fF in all, on each output from 198 fF to 145 fF, on each pair source from 106 fF to 84 fF and on each pair drain from 75 fF to 58 fF, and the settling error from 0.217 % to 0.182 %.
+- Analysis. The extracted netlist with the wiring on the outputs, pair sources and pair drains taken out gave 0.071 %, so no layout of these nets closes the row alone. On the schematic, 50 fF more on the pair sources, the pair drains or the outputs moved the error by +0.025, +0.018 and +0.024 points. On the schematic at slow the follower's current fell from 159 uA to 34 uA during the step while the output charged the filter load. A capacitor across the degeneration (25 to 200 fF, schematic) made the error worse (0.101 % to 0.157 %).
+- Attempt 2, currents and the fold mirror. Each of these was run and dropped: 10 % more follower-source current alone (0.051 %, but a gain deviation of 4.3 % at slow and G 3.2 % low); 7 % more in the follower sources and the tails (0.131 %, 1.98 %); the fold mirror at L = 0.35 um (0.148 %, 1.95 %) or 0.4 um (0.160 %, 1.78 %); two fewer tail units with less degeneration (0.103 %, 7.2 %); a 90u follower (0.177 %).
+- Attempt 3, the fix. The follower sources XSP and XSN were 118 units at 0.67 uA/um, and their drain and overlap capacitance was the largest part of each output node. They are now 60 units of the same 5u/0.5u on their own gate VBS, which the bias sets at twice the unit current (XNS and XPS), so they carry the same current with half the capacitance. Their higher saturation voltage is paid for by a lower VCMI (0.42 of the supply span above the follower replica instead of 0.46), which gives XSP 0.155 V at the top of the swing at slow instead of 0.132 V. The settling error became 0.051 / 0.092 / 0.023 % at tt / slow / fast and the gain deviation at slow 1.35 %, with G at code 4 unchanged (1.3003 at tt).
+- What was left at tt and fast was a slow drift rather than a tail. From the end of the phase to the held final value the VBD loop node Z moved 0.38 mV and VBD 0.45 mV (fast), which moves the degeneration and G. XCBD, the loop's dominant-pole capacitor, went from 18u to 27u square (0.036 / 0.071 / 0.012 %).
+- G at code 4 fell by 0.1 % at tt, so the gain table (`make gains`) and the capacitor arrays (`make caps`) were regenerated from it, CRf by 2 % in area. With the new arrays the settling error was 0.037 / 0.078 / 0.012 % (`signoff sim signoff/biquad.toml settle --corner tt,slow,fast`) and the untrimmed bandwidth at tt 490.9 kHz at code 4 (`trim` bench at tt). The start values of the filter's floating nodes follow the lower VCMI.
+- The first `make crossings` of this cut still missed settling at the four crossings at 1.08 V (0.118, 0.126, 0.133 and 0.104 %), again with Z drifting 0.3 to 0.5 mV after the step. XCBD at 50u by 25u gave 0.099 % at ff, 1.08 V, -20 C and 0.117 % at ss, 1.08 V, 85 C, and at 65u by 27u, which still lies over the bias rows, the corners gave 0.012 / 0.050 / 0.010 % and the crossings at 1.08 V 0.092, 0.093, 0.113 and 0.071 % (`make crossings`). The bias start-up at slow is 1.43 us against 0.97 us at 27u (limit 3 us).
+- The follower sources on their own reference doubled the mismatch of G. `make mismatch` on that cut spread the untrimmed bandwidth at slow over 381 to 651 kHz (it had been 471 to 591 kHz), two samples needed codes 0 and 10, and four samples at slow peaked above 1 dB after trim. A breakdown with the kit's `mm_ok=0` on every device but one group (32 samples at tt, schematic) gave a sigma of G of 0.0206 in all, 0.0136 from XNI, XNP and XPB and 0.0095 from XNS alone: the bench-current mirror no longer moved the follower and tail currents together. Deriving the follower reference from six source units on VBP through an NMOS mirror cut the sigma to 0.0091, but the mirror's drain voltages follow the supply, the follower current fell at slow, and settling at slow rose to 0.256 %. The bench-current mirror (XNI, XNP, XNS) is now L = 4 um and eight times the area (sigma 0.0152 in all, 0.0075 from the references, with XNP and XNS 2 % wider than drawn), with XNP and XNS widths set for the currents of the third cut within 4 %. The core's area grew from 13,637 um2 to 18,006 um2, most of it the wider bias row. Settling is then 0.038 / 0.044 / 0.021 % at tt / slow / fast and G at code 4 1.2990 / 1.2875 / 1.3026; the gain table and the arrays were regenerated once more.
+- VCMI at 0.40 of the span instead of 0.42 took the gain deviation at ss, 1.08 V, 85 C from 2.04 % to 1.51 %, but settling at slow from 0.050 % to 0.132 % and at that crossing to 0.189 %, because the CRf switch's PMOS weakens as the output common mode falls. VCMI stays at 0.42.
+
 ## Switches, second cut
 
 - With the output common mode at 0.8 V and X at 0.75 V, the CRf switch (NMOS 2 um, PMOS 28 um) reached 818 Ohm at slow over X's +-0.1 V window (`switch_ron` bench). Its PMOS is 40 um in nine fingers (573 Ohm at slow), which the clock generator still drives with 89 ps edges at slow.
@@ -68,48 +82,51 @@ The figures in this section come from single-corner runs of the amplifier benche
 
 ## Crossings of the ranges
 
-`make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Its run on 2026-12-23 on the extracted core gave the figures below. The switch, clock and bias-loop rows were met at every crossing.
+`make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Its run on 2026-12-23 on the extracted core of the fourth cut, as committed, gave the figures below. The switch, clock and bias-loop rows were met at every crossing (bias start-up at most 1.43 us, at ss, 1.08 V, 85 C).
 
-| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Peak gain (dB) | Settling (%) | Gain deviation (%) |
-|---|---|---|---|---|---|
-| ff, 1.08 V, 85 C | 519.3 | 603.4 | -0.36 | 0.170 (missed) | 0.55 |
-| ff, 1.08 V, -20 C | 498.2 | 523.4 | 0.01 | 0.172 (missed) | 0.55 |
-| ss, 1.08 V, 85 C | 521.5 | 621.3 | -0.28 | 0.307 (missed) | 2.41 (missed) |
-| ss, -20 C, best-case passives | 510.3 | 576.0 | 0.16 | 0.218 (missed) | 1.21 |
-| ff, 85 C, worst-case passives | 502.9 | 480.1 | -0.02 | 0.025 | 0.78 |
+| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Code | Peak gain (dB) | Settling (%) | Gain deviation (%) | G at code 4 against tt (%) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C | 521.6 | 582.8 | 7 | -0.47 | 0.132 (missed) | 0.42 | -1.83 |
+| ff, 1.08 V, -20 C | 497.4 | 497.4 | 4 | -0.04 | 0.118 (missed) | 0.77 | +0.16 |
+| ss, 1.08 V, 85 C | 516.0 | 611.8 | 9 | -0.21 | 0.151 (missed) | 2.002 (missed) | -2.88 |
+| ss, -20 C, best-case passives | 514.8 | 558.1 | 6 | 0.07 | 0.074 | 1.11 | -0.90 |
+| ff, 85 C, worst-case passives | 495.7 | 470.7 | 3 | 0.08 | 0.009 | 0.84 | +0.40 |
 
-- In the first run the trim bench failed its own baseline check at the three crossings at 1.08 V with 85 C or -20 C, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench now keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C, and a rerun of the trim bench at those three crossings (`scripts/crossings.py --bench trim --corner ...`, 2026-12-23) gave the figures in the table. The centre frequency held within 0.3 % there.
-- Settling misses at every crossing at 1.08 V, with the same cause as at slow: the drawn wiring capacitance on the pair sources, pair drains and outputs.
-- G at the default code at the crossings is in `doc/amplifier.md`.
+- The centre frequency held within 0.7 % of 1 MHz at every crossing, and every trimmed bandwidth lies inside 470 to 530 kHz.
+- Settling misses at three of the four crossings at 1.08 V. With XCBD at 27u the error at ff, 1.08 V, -20 C was mostly the drift of the VBD loop after the step, and at ss, 1.08 V, 85 C a tail that is still decaying at the end of the phase (with XCBD at 27u: 0.30 % 0.4 ns before the end, 0.13 % at the end). The larger XCBD with the follower sources on one reference of L = 1 um gave 0.092, 0.093 and 0.113 % at these crossings; the L = 4 um reference, which runs every current about 4 % lower, gives the figures above. The third cut missed at all four crossings at 1.08 V (0.170 to 0.307 %).
+- The gain deviation at ss, 1.08 V, 85 C is the follower sources' headroom at the top of the swing. A lower VCMI cures it and costs settling (fourth cut, last item), so it stays listed.
+- In an earlier run of the third cut the trim bench failed its own baseline check at the three crossings at 1.08 V with 85 C or -20 C, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C.
+- G at the default code at the crossings and the trim budget are in `doc/amplifier.md`.
 
 ## Mismatch at slow and fast
 
-`make mismatch` on 2026-12-23, extracted core, with the 4.5 us lead-in, code from the published map for every sample. The trimmed bandwidth must lie within 470 to 530 kHz.
+`make mismatch` on 2026-12-23, extracted core of the fourth cut, with the 4.5 us lead-in and the code from the published map for every sample. The trimmed bandwidth must lie within 470 to 530 kHz.
 
-| Corner, sample | Untrimmed bandwidth (kHz) | Code | f0 (kHz) | Trimmed bandwidth (kHz) | Peak gain (dB) |
-|---|---|---|---|---|---|
-| slow, nominal | 548.7 | 6 | 998.7 | 502.8 | 0.75 |
-| slow, 1 | 574.2 | 7 | 999.8 | 504.7 | 0.53 |
-| slow, 2 | 503.9 | 4 | 1000.0 | 503.9 | 0.61 |
-| slow, 3 | 590.8 | 8 | 1002.1 | 499.1 | 0.72 |
-| slow, 4 | 471.4 | 3 | 999.4 | 493.7 | 1.67 |
-| slow, 5 | 579.5 | 7 | 998.0 | 514.7 | 0.31 |
-| slow, 6 | 514.9 | 5 | 998.2 | 491.0 | 1.78 |
-| slow, 7 | 531.9 | 5 | 997.7 | 507.8 | 0.36 |
-| slow, 8 | 521.4 | 5 | 998.8 | 498.6 | 0.54 |
-| fast, nominal | 505.7 | 4 | 1002.7 | 505.7 | -0.08 |
-| fast, 1 | 515.7 | 5 | 1002.2 | 490.1 | 0.23 |
-| fast, 2 | 470.3 | 3 | 1003.2 | 494.9 | 0.12 |
-| fast, 3 | 548.7 | 6 | 1003.2 | 500.2 | 0.02 |
-| fast, 4 | 448.3 | 2 | 1002.5 | 499.2 | 0.02 |
-| fast, 5 | 523.8 | 5 | 1001.8 | 500.4 | 0.01 |
-| fast, 6 | 483.3 | 3 | 1002.6 | 510.6 | -0.18 |
-| fast, 7 | 499.5 | 4 | 1002.0 | 499.5 | 0.06 |
-| fast, 8 | 491.7 | 4 | 1003.6 | 491.7 | 0.22 |
+| Corner | Sample | Untrimmed bandwidth (kHz) | Code | Trimmed f0 (kHz) | Trimmed bandwidth (kHz) | Trimmed peak gain (dB) |
+|---|---|---|---|---|---|---|
+| slow | nominal | 531.3 | 5 | 998.9 | 509.2 | 0.64 |
+| slow | 1 | 532.4 | 5 | 999.2 | 508.8 | 0.82 |
+| slow | 2 | 513.6 | 5 | 998.8 | 492.2 | 1.39 (miss: peak_gain) |
+| slow | 3 | 575.5 | 7 | 997.6 | 510.9 | 1.43 (miss: peak_gain) |
+| slow | 4 | 546.2 | 6 | 999.0 | 502.4 | 1.16 (miss: peak_gain) |
+| slow | 5 | 436.3 | 1 | 998.1 | 507.7 | 0.73 |
+| slow | 6 | 554.1 | 6 | 997.9 | 510.3 | 0.31 |
+| slow | 7 | 463.2 | 2 | 998.4 | 509.0 | 0.62 |
+| slow | 8 | 445.7 | 2 | 998.6 | 490.2 | 0.69 |
+| fast | nominal | 496.7 | 4 | 1002.7 | 496.7 | 0.06 |
+| fast | 1 | 487.3 | 3 | 1002.8 | 513.7 | -0.29 |
+| fast | 2 | 493.3 | 4 | 1002.3 | 493.3 | 0.13 |
+| fast | 3 | 542.5 | 6 | 1002.3 | 494.1 | 0.11 |
+| fast | 4 | 497.6 | 4 | 1002.0 | 497.6 | -0.00 |
+| fast | 5 | 413.6 | 1 | 1001.6 | 494.8 | 0.10 |
+| fast | 6 | 513.5 | 5 | 1001.7 | 487.9 | 0.25 |
+| fast | 7 | 440.9 | 2 | 1002.7 | 494.2 | 0.12 |
+| fast | 8 | 450.2 | 2 | 1002.1 | 500.4 | 0.01 |
 
-- Every sample trims into the window. An earlier run of the same target with a 3.5 us lead-in lost sample 4 at fast to the bench's baseline check (0.290 mV against a 9.608 mV peak, 3.0 % against 3 %), which is why the lead-in is 4.5 us.
-- The untrimmed bandwidth at slow spreads over 471 to 591 kHz (sigma 42 kHz), about 0.9 % of G per sigma.
-- Samples 4 and 6 at slow peak at 1.67 dB and 1.78 dB after trim. The specification judges the peak gain at the corners, where it holds, and `scripts/mismatch.py` marks these samples as misses all the same. The peak is the least robust figure under mismatch, and these two are listed.
+- Every sample trims into the window, with codes 1 to 7.
+- Samples 2, 3 and 4 at slow peak at 1.39, 1.43 and 1.16 dB after trim. The specification judges the peak gain at the corners, where it holds (0.64 dB at slow), and `scripts/mismatch.py` marks these samples as misses all the same; they are listed.
+- The run of the cut with the follower reference at L = 1 um spread the untrimmed bandwidth at slow over 381 to 651 kHz and needed codes 0 and 10; this run spreads it over 436 to 576 kHz. The eight samples at tt (`signoff sim signoff/biquad.toml trim --corner tt --samples 8`) trim to 499.8 to 512.3 kHz, one of them from code 0.
+- An earlier run of the third cut with a 3.5 us lead-in lost one sample to the bench's baseline check, which is why the lead-in is 4.5 us.
 
 ## Run time
 
