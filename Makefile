@@ -9,12 +9,11 @@ RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 PYTHON_EXE ?= /opt/eda/bin/python3
 PYLIB := build/pylib
 LAYOUT := build/layout/core.gds
-PLOT_RUN ?= build/signoff/biquad/spec/trim/tt
 SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim
 MISMATCH_CORNERS ?= slow,fast
 MISMATCH_SAMPLES ?= 8
 
-.PHONY: all setup build tables caps layout extract gains test response sim mismatch crossings plot signoff check clean
+.PHONY: all setup build tables caps layout extract gains trim-map corner test response sim mismatch crossings datasheet signoff check clean
 
 all: build
 
@@ -24,11 +23,11 @@ setup: $(VENV)/ready
 $(VENV)/ready:
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
 	touch $@
 
 # generated sources and the core layout
-build: tables caps extract
+build: tables caps extract trim-map
 
 tables: setup
 	$(PYTHON) scripts/tables.py
@@ -51,6 +50,16 @@ extract: layout
 gains: setup
 	$(RUN) $(PYTHON) scripts/gain_codes.py
 
+# the published trim map, from the typical corner file
+trim-map: setup
+	$(PYTHON) scripts/trim_map.py
+
+# the typical corner file, from the model bench's block simulations at tt, then the map
+corner: setup
+	$(RUN) signoff sim $(CONFIG) model --corner tt --samples 0 --out build/corner
+	cp build/corner/spec/model/tt/corner.json model/corner_tt.json
+	$(PYTHON) scripts/trim_map.py
+
 # measurement and model tests
 test: setup $(PYLIB)/gdstk
 	$(RUN) $(PYTHON) -m pytest -v tests
@@ -60,7 +69,6 @@ response: setup
 	@status=0; $(RUN) signoff sim $(CONFIG) trim --corner tt --samples 0 || status=$$?; \
 	echo "response: figures in $(SIM_RUN).trim/spec/trim/tt/command.log"; \
 	grep -E '^[a-z0-9_]+ = ' $(SIM_RUN).trim/spec/trim/tt/command.log || status=1; \
-	echo "response: make plot PLOT_RUN=$(SIM_RUN).trim/spec/trim/tt draws the plot"; \
 	exit $$status
 
 # one bench at one corner
@@ -72,17 +80,16 @@ sim: setup
 mismatch: setup
 	@status=0; $(RUN) signoff sim $(CONFIG) trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) || status=$$?; \
 	$(PYTHON) scripts/mismatch.py $(SIM_RUN).trim --corners $(MISMATCH_CORNERS) \
-	  --samples $(MISMATCH_SAMPLES) --output build/mismatch/table.md || exit 1; \
+	  --samples $(MISMATCH_SAMPLES) --output doc/mismatch.md || exit 1; \
 	exit $$status
 
 # every bench at the crossings of the ranges, outside CI
 crossings: setup
 	$(RUN) $(PYTHON) scripts/crossings.py
 
-# datasheet plot from the typical trimmed run of the last sign-off
-plot: setup
-	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/plot_response.py $(PLOT_RUN) doc/response_tt.png
+# datasheet and its plots from the last sign-off run and the recorded runs
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py --klayout-python $(PYTHON_EXE)
 
 # every configuration, whole
 signoff: setup extract

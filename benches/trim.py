@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import blocks
 import response_post
 import trim_map
 
@@ -48,22 +49,12 @@ def deck_text(code, header, netlist, lead=None, start=None):
     A lead-in and start values of the floating nodes, where given, replace
     the deck's own.
     """
-    lines = DECK.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        # resolve the deck's own includes from its folder
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            line = f".include {(DECK.parent / match[1]).resolve()}"
-        if line.strip().lower() == ".end":
-            continue
-        body.append(line)
     tail = [f".param code={code}"]
     if lead is not None:
         tail.append(f".param lead={lead}")
     for name, value in (start or {}).items():
         tail.append(f".param {name}_start={value!r}")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *tail, ".end", ""])
+    return blocks.deck_text(DECK, header, netlist, tail)
 
 
 def end_state(text):

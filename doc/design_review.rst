@@ -20,16 +20,18 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - Toggle branches (grounded capacitor, top plate switched between two
        nodes), H(z) derived for them with the plate capacitances as nodes.
      - ``tests/test_hz.py`` (SC network converges to its RC equivalent, ideal
-       design equals the analog band-pass). The model agreement row is not
-       built yet.
+       design equals the analog band-pass), ``tests/test_model.py``, and the
+       ``agreement`` bench (rows ``model_bandwidth`` and
+       ``model_map_bandwidth``).
    * - Compensating C3 with the operating-point sum of the amplifier input
        capacitances over-compensates by 13 to 25 fF.
      - serious
      - The input is a two-port in H(z): follower Cgs from Y to the output and
        pair Cgs from Y to the pair source, compensated as (1 - G) and
        (1 - source gain) times themselves.
-     - ``model/design.py`` and ``tests/test_hz.py``. Values taken from the
-       amplifier at every code are part of the model, not built yet.
+     - ``model/design.py`` and ``tests/test_hz.py``. The model takes the
+       two-port from an AC run at the core's ports at every corner
+       (``benches/amp_ports.sp`` in the ``model`` and ``agreement`` benches).
    * - At ss, 1.08 V, -20 C a transmission gate at mid-rail runs at about
        34 kOhm and CR1 is 6.6 % short of charge.
      - serious
@@ -96,7 +98,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
    * - The noise estimate left out the gain of about 3 from CRf to the output.
      - minor
      - Estimate raised to 300 uVrms, integration band stated by the model.
-     - Row ``output_noise`` (model, not built yet).
+     - Row ``output_noise`` (``model`` bench at every corner, an estimate from
+       kT/C and .noise).
    * - With every capacitor between the halves, X and Y have no common-mode
        path and drift over microseconds.
      - serious
@@ -113,7 +116,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - One fixed map whose only input is the bandwidth measured at code 8,
        built from the typical G(code) and the model's bandwidth against G,
        used at every corner and sample.
-     - ``model/trim_map.py``, ``tests/test_trim_map.py``, the ``trim`` bench
+     - ``model/trim_map.py`` with the table that ``scripts/trim_map.py``
+       builds from the model, ``tests/test_trim_map.py``, the ``trim`` bench
        (rows ``bandwidth`` and ``bandwidth_mismatch``).
    * - No configuration checked the drawn core's DRC and LVS, so a broken
        layout could land with the schematic still simulated.
@@ -202,15 +206,32 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        (finding 18).
      - serious
      - The layout script reads every size from the schematic files.
-     - ``layout/core.py``. The fault itself comes with the model.
+     - ``layout/core.py``. Fault ``trim_device`` copies XD1's length onto XD2;
+       its build draws and extracts the core again, and the model bench's
+       smallest trim step (row ``trim_step_min``, at least 0.25 %, clean
+       design 0.38 % or more at the three corners) falls to -0.67 % at tt.
    * - Exchanging a whole branch's phases barely moves the pilot gain
        (finding 19).
      - serious
-     - The planted slip is one switch (XS6P) clocked in the wrong phase.
-     - Fault ``swapped_phase`` on row ``pilot_gain_tt``.
+     - The planted slip is one switch (XS6P) clocked in the wrong phase. The
+       model's own check compares the complex response.
+     - Fault ``swapped_phase`` on row ``pilot_gain_tt``, and the swapped-phase
+       tests in ``tests/test_model.py`` (every switch and every branch).
    * - A broken common centroid would pass signoff, which checks no matching.
      - serious
      - The project's layout test computes each matched group's centroid from
        the GDS.
      - ``tests/test_layout.py`` and fault ``layout_centroid`` in
        ``signoff/core.toml``.
+   * - A model taken from block simulations would miss its agreement row and
+       mistrim: G from the static DC sweep is 0.68 % high, about 5.8 % of
+       bandwidth (finding 16).
+     - serious
+     - G where phase 1 ends, from a transient of the core with the filter's
+       load and clock at every code, and the channel charge of every switch
+       from the plate and node steps as it opens. The model is never fitted
+       to the filter. The map's error is held to 1.5 % by a project row, and
+       the trim budget is written down.
+     - ``agreement`` bench at tt: 0.21 % (rows ``model_bandwidth`` and
+       ``model_map_bandwidth``); budget in ``doc/amplifier.md``; the steps
+       that led there in ``doc/design-notes.md``.

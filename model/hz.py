@@ -45,9 +45,20 @@ class Design:
     c_y_out: float = 0.0
     c_y_src: float = 0.0
     source_gain: float = 0.0
-    # phase in which each toggle plate touches its first node
-    crf_out_phase: int = 1
-    cr2_y_phase: int = 1
+    # plate voltage just after its switch opens, over that of the node it
+    # leaves (channel charge and clock feedthrough of the switch)
+    sample_r1: float = 1.0
+    sample_rf: float = 1.0
+    join_r1: float = 1.0
+    join_rf: float = 1.0
+    join_r2: float = 1.0
+    # channel charge per volt that a switch on X or Y leaves on that node
+    # as it opens (F)
+    node_r1: float = 0.0
+    node_rf: float = 0.0
+    node_r2: float = 0.0
+    # switches clocked in the other phase, by name (S1 to S6)
+    swapped: tuple = ()
 
     def with_gain(self, gain):
         return replace(self, gain=gain)
@@ -67,18 +78,26 @@ def capacitors(d):
     ]
 
 
+# every switch: the plate, the node it joins and the phase it closes in
+# CR1 samples the input in phase 1 and gives its charge to X in phase 2, CRf
+# toggles between the output and X, and CR2 between Y and VCMI, which is
+# ground differentially.
+SWITCHES = {
+    "S1": (PLATE_R1, INPUT, 1), "S2": (PLATE_R1, X, 2),
+    "S3": (PLATE_RF, OUTPUT, 1), "S4": (PLATE_RF, X, 2),
+    "S5": (PLATE_R2, Y, 1), "S6": (PLATE_R2, GROUND, 2),
+}
+
+
 def switches(d, phase):
     """Plate connections closed in a phase (1 or 2)"""
+    unknown = set(d.swapped) - set(SWITCHES)
+    if unknown:
+        raise ValueError(f"no switch {', '.join(sorted(unknown))}")
     closed = []
-
-    # CR1 samples the input in phase 1 and gives its charge to X in phase 2
-    closed.append((PLATE_R1, INPUT if phase == 1 else X))
-
-    # CRf toggles between the output and X
-    closed.append((PLATE_RF, OUTPUT if phase == d.crf_out_phase else X))
-
-    # CR2 toggles between Y and VCMI, which is ground differentially
-    closed.append((PLATE_R2, Y if phase == d.cr2_y_phase else GROUND))
+    for name, (plate, node, own) in SWITCHES.items():
+        if (phase == own) != (name in d.swapped):
+            closed.append((plate, node))
     return closed
 
 
@@ -102,13 +121,38 @@ def groups(closed):
     return {n: root(n) for n in NODES}
 
 
+def channels(d):
+    """Per plate: its capacitance, the plate's share of the channel charge of
+    the switch to its driven node and of the switch to its floating node, and
+    the floating node's share (F)"""
+    caps = {a: c for a, b, c in capacitors(d) if a.startswith("p_")}
+    ratios = {PLATE_R1: (d.sample_r1, d.join_r1, d.node_r1), PLATE_RF: (d.sample_rf, d.join_rf, d.node_rf),
+              PLATE_R2: (1.0, d.join_r2, d.node_r2)}
+    return {plate: (caps[plate], (sample - 1) * caps[plate], (join - 1) * caps[plate], node)
+            for plate, (sample, join, node) in ratios.items()}
+
+
 def phase_matrices(d, phase):
     """Node voltages at the end of a phase: v_new = A v_old + b u
 
     u is the input voltage during the phase. Each floating group keeps its
     charge, the output follows G times Y, the source follows Y.
     """
-    root = groups(switches(d, phase))
+    a, b, _ = phase_system(d, phase)
+    return a, b
+
+
+def phase_system(d, phase, isolated=False):
+    """A and b of a phase, and g, the response of every node to a voltage
+    added to the amplifier's output (its curvature, or its noise)
+
+    With isolated set, every switch is open, and A gives the step of every
+    node for a unit charge put on each node (kT/C noise as a switch opens).
+    """
+    closed = [] if isolated else switches(d, phase)
+    before = {} if isolated else dict(switches(d, 3 - phase))
+    channel = {} if isolated else channels(d)
+    root = groups(closed)
     roots = sorted(set(root.values()), key=NODES.index)
     col = {r: i for i, r in enumerate(roots)}
     caps = capacitors(d)
@@ -118,6 +162,7 @@ def phase_matrices(d, phase):
     lhs = np.zeros((m, m))
     rhs_old = np.zeros((m, n))
     rhs_in = np.zeros(m)
+    rhs_error = np.zeros(m)
     y_root = root[Y]
 
     for r in roots:
@@ -134,25 +179,48 @@ def phase_matrices(d, phase):
                 rhs_in[row] = 1.0
             elif driven[0] == OUTPUT:
                 lhs[row, col[y_root]] -= d.gain
+                rhs_error[row] = 1.0
             elif driven[0] == SOURCE:
                 lhs[row, col[y_root]] -= d.source_gain
             continue
 
         # conserve the charge of a floating group
+        if isolated:
+            for k in members:
+                rhs_old[row, INDEX[k]] = 1.0
         for a, b, c in caps:
             for near, far in ((a, b), (b, a)):
                 if root[near] == r and root[far] != r:
                     lhs[row, row] += c
                     lhs[row, col[root[far]]] -= c
-                    rhs_old[row, INDEX[near]] += c
-                    rhs_old[row, INDEX[far]] -= c
+                    if not isolated:
+                        rhs_old[row, INDEX[near]] += c
+                        rhs_old[row, INDEX[far]] -= c
 
-    solve = np.linalg.solve(lhs, np.column_stack([rhs_old, rhs_in]))
+        # A switch that opened at the end of the last phase left part of its
+        # channel charge on the plate and the rest on a floating node. One that
+        # closes now draws its channel charge from the group, like a capacitor
+        # that starts empty.
+        for plate, (_, sample_share, join_share, node_share) in channel.items():
+            left = before.get(plate)
+            if left in DRIVEN:
+                if root[plate] == r:
+                    rhs_old[row, INDEX[plate]] += sample_share
+            elif left is not None:
+                if root[plate] == r:
+                    rhs_old[row, INDEX[plate]] += join_share
+                if root[left] == r:
+                    rhs_old[row, INDEX[plate]] += node_share
+            now = dict(closed).get(plate)
+            if now is not None and now not in DRIVEN and root[plate] == r:
+                lhs[row, row] += join_share + node_share
+
+    solve = np.linalg.solve(lhs, np.column_stack([rhs_old, rhs_in, rhs_error]))
     expand = np.zeros((n, m))
     for k in NODES:
         expand[INDEX[k], col[root[k]]] = 1.0
     full = expand @ solve
-    return full[:, :n], full[:, n]
+    return full[:, :n], full[:, n], full[:, n + 1]
 
 
 def state_space(d):
@@ -160,7 +228,8 @@ def state_space(d):
     a2, b2 = phase_matrices(d, 2)
     a1, b1 = phase_matrices(d, 1)
     m = a1 @ a2
-    b = b1
+    # the input held over the period, where a phase 2 takes it as well
+    b = a1 @ b2 + b1
     c = np.zeros(len(NODES))
     c[INDEX[OUTPUT]] = 1.0
     return m, b, c

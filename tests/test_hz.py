@@ -92,5 +92,5 @@ def test_swapped_input_phase_changes_the_response():
     print("CR1 sampling in phase 2 is told apart")
     d = design.design()
     normal = hz.response(d, [1e6])[0]
-    swapped = hz.response(replace(d, crf_out_phase=2), [1e6])[0]
+    swapped = hz.response(replace(d, swapped=("S3", "S4")), [1e6])[0]
     assert abs(abs(swapped) / abs(normal) - 1) > 0.05

@@ -1,0 +1,2 @@
+# Datasheet case: core configuration
+include = "tests/cases/datasheet/core.limits.toml"

@@ -22,47 +22,43 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py` (signoff compares that netlist with the schematic and with Magic's capacitance). The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). The trim code comes from the map below, so the bandwidth rows judge the procedure that ships. `signoff/pending` lists every row that is not met, with its value and reason, and every part of the specification that is not built yet.
+The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py`. The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Centre frequency after trim | 980 to 1020 kHz | 1001.3 | 998.9 | 1002.7 | extracted core, runs G (tt) and F |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 492.3 | 509.2 | 496.7 | extracted core, runs G and F |
-| -3 dB bandwidth at code 4 (reported) | none | 492.3 | 531.3 | 496.7 | extracted core, runs G and F |
-| Trim code chosen | | 4 | 5 | 4 | extracted core, runs G and F |
-| Peak gain after trim | -1 to 1 dB | 0.08 | 0.64 | 0.06 | extracted core, runs G and F |
-| Rejection at 250 kHz and 4 MHz after trim | at least 14 dB | 17.7 | 17.4 | 17.6 | extracted core, runs G and F |
-| Impulse-response tail after trim | at most -40 dB | -54.7 | -63.2 | -61.6 | extracted core, runs G and F |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 499.8 to 512.3 (run H) | 490.2 to 510.9 (run F) | 487.9 to 513.7 (run F) | extracted core |
-| Untrimmed bandwidth spread, sigma over mean, 8 samples at tt (reported) | none | 9.8 % | | | extracted core, run H |
-| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.05 | | | extracted core, run G |
-| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.335 | | | extracted core, run G |
-| Bias start-up after a 1 us supply ramp | at most 3 us | 1.02 | 1.43 | 0.75 | extracted core, run G |
-| VBD overshoot after a 10 % bench-current step | at most 20 % | 0 | 0.0006 | 0 | extracted core, run G |
-| Amplifier settling error | at most 0.1 % | 0.039 | 0.054 | 0.020 | extracted core, run G |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.86 | 1.45 | 0.81 | extracted core, run G |
-| G at code 4 | | 1.2990 | 1.2875 | 1.3026 | extracted core, run G |
-| Core supply current with the bench current | | 1015 uA | 926 uA | 1087 uA | extracted core, run G |
+| Centre frequency after trim | 980 to 1020 kHz | 1001.3 | 998.9 | 1002.7 | extracted core |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 492.3 | 509.2 | 496.7 | extracted core |
+| -3 dB bandwidth at code 4 (reported) | none | 492.3 | 531.3 | 496.7 | extracted core |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 499.8 to 512.3 | 490.2 to 513.6 (recorded) | 493.3 to 521.6 (recorded) | extracted core |
+| Peak gain after trim | -1 to 1 dB | 0.08 | 0.64 | 0.06 | extracted core |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.05 | | | extracted core |
+| Amplifier settling error | at most 0.1 % | 0.039 | 0.054 | 0.020 | extracted core |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.86 | 1.45 | 0.81 | extracted core |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.335 | | | extracted core |
+| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.21 | | | model against the extracted core |
+| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.6 | -93.0 | -79.3 | model |
+| In-band output noise (stretch, estimate) | at most 400 uVrms | 341 | 301 | 377 | model |
 
-The runs, all on 2026-12-23, on the committed design:
+Every figure except the recorded mismatch samples comes from `make signoff` on 2026-12-23 on the committed design, which ended `SIGNOFF PASS biquad` and `SIGNOFF PASS core`. The samples at slow and fast are from `make mismatch` of the same day (`doc/mismatch.md`).
 
-- F: `make mismatch` (the trim bench at slow and fast, nominal and 8 samples each), table in `doc/design-notes.md`.
-- G: `signoff sim signoff/biquad.toml BENCH --corner ... --samples 0` for the benches trim and tone (tt), power (tt), settle, linearity and bias_loop (tt, slow and fast), each with its own `--out` folder. The plot below is drawn from its trim run.
-- H: `signoff sim signoff/biquad.toml trim --corner tt --samples 8`, the eight samples that the sign-off judges at tt.
+The filter has no synthesised logic. The clock generator and the trim inverters are transistors in the filter's own netlist, so there is no OpenROAD flow and no logic fault. `signoff/pending` lists every row that is not met, with its figure and reason. [The datasheet](doc/datasheet.md) has every row at every corner, the mismatch samples, the crossings of the ranges, the trim procedure and the layout, generated by `make datasheet` from the last sign-off run and the recorded runs.
 
-`.ci/run` runs the same benches in the whole `signoff run`; its figures are not copied here.
+![Trimmed response at tt, slow and fast against the model](doc/datasheet_response.png)
 
-The settling row, which the drawn core first missed at slow (0.217 %), now holds at the three corners: the follower sources run at twice the unit current density on a reference of their own, and the VBD loop's capacitor is larger (`doc/design-notes.md`, fourth cut). Three crossings at 1.08 V still miss it and are listed. The core's own configuration (DRC, LVS, extraction and the gain deviation on the extracted core) is the second sign-off of `make check`. The model agreement row and the stretch rows (HD3 and noise, from the model) have no bench yet.
+## Model
 
-The amplifier's gain at every code and corner, its headroom and its trim budget are in `doc/amplifier.md`. The crossings of the ranges, run outside CI by `make crossings`, and the mismatch table are in `doc/design-notes.md`.
+The Python model (`model/filter.py` on `model/hz.py`) is the filter's charge-conservation H(z), with every parameter taken from block simulations at the corner (`benches/blocks.py`, run through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` on the same extracted core as the filter benches):
 
-![Trimmed response at tt against the H(z) model](doc/response_tt.png)
+| Parameter | Block simulation |
+|---|---|
+| G at every code | a transient of the core with the filter's load and clock, read where phase 1 ends |
+| Gain polynomial | DC sweep of the core over +-200 mV |
+| Input two-port, output conductance | AC run at the core's ports |
+| Amplifier output noise | .noise of the core with the filter's load |
+| Drawn capacitors, plate and node parasitics | AC run of each branch with its switches open |
+| Channel charge of every switch | plate and node steps as the switch opens, with the filter's clock generator |
 
-The plot is written by `make plot` (`scripts/plot_response.py`) from the typical trim run of run G.
-
-![Core layout](doc/core_layout.png)
-
-The layout picture is written by `layout/plot.py` from `build/layout/core.gds`.
+The model is never fitted to the filter's response. It writes its corner file into its own run folder, and the `model` bench prints the third harmonic (from the gain polynomial in the loop) and the in-band output noise (kT/C of every switch plus the amplifier's .noise, integrated between the model's -3 dB frequencies). The noise is an estimate, because ngspice has no periodic noise analysis. The `agreement` bench compares the model's bandwidth with one transistor impulse response at code 4 at tt. `doc/design-notes.md` (section Model from block simulations) records how the model reached its agreement.
 
 ## Ports
 
@@ -77,7 +73,7 @@ The layout picture is written by `layout/plot.py` from `build/layout/core.gds`.
 
 ## Trim
 
-G rises with the code. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. It takes G(code) at the typical corner from `model/gain_codes.py` and the bandwidth against G from the charge-conservation model. A bandwidth above 500 kHz means G is low and the code goes up.
+G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`). A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
 
 ## Using it
 
@@ -91,9 +87,9 @@ make response    # the filter at typical, untrimmed and trimmed, with its figure
 make check       # generated files, tests, then signoff run on every configuration
 ```
 
-`make mismatch` runs the trim bench with eight samples at slow and at fast and writes `build/mismatch/table.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it.
+`make mismatch` runs the trim bench with eight samples at slow and at fast and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at tt, copies its corner file to `model/corner_tt.json` and rebuilds the trim map from it, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
 
-`make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make caps` the capacitor arrays from the model, and `make gains` the typical G(code) table from the linearity bench. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
+`make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make caps` the capacitor arrays from the model, and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
 ## Layout of the repository
 
@@ -101,10 +97,10 @@ make check       # generated files, tests, then signoff run on every configurati
 |---|---|
 | cells/ | one SPICE subcircuit a block: amp, bias, core, tgate, clkgen, caps (generated), biquad |
 | layout/ | the core's layout script and its picture |
-| benches/ | ngspice decks, their post scripts and the trim bench |
-| model/ | charge-conservation H(z), capacitor design point, trim map |
-| scripts/ | generators of the tables, the capacitor arrays and the G(code) table, the finger merge, the crossing and mismatch runs |
+| benches/ | ngspice decks, their post scripts, the trim bench and the block simulations of the model |
+| model/ | charge-conservation H(z), the model at a corner, capacitor design point, typical corner file, trim map |
+| scripts/ | generators of the tables, the capacitor arrays, the G(code) table, the trim map and the datasheet, the finger merge, the crossing and mismatch runs |
 | tables/ | generated sizing tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | amplifier notes, design notes and the design review |
+| doc/ | datasheet, amplifier notes, design notes, mismatch table and the design review |
 | tests/ | pytest tests of the measurements and the model |

@@ -78,4 +78,15 @@ The reach around the default code must cover the spread of G over the specificat
 
 The budget closes at the three corners for about 3 sigma upward (5.7 % reach at slow against 0.9 % + 3.5 %) but not downward: at fast, whose G is 0.3 % above typical, the reach of 2.4 % covers 1.8 sigma. At the crossings it covers about 1.7 sigma upward (ss, 1.08 V, 85 C) and 1.8 sigma downward (ff, 1.32 V, 85 C). The follower sources at twice the unit density closed the settling row and doubled the reference's share of the mismatch; a single reference for both densities was tried and dropped (`doc/design-notes.md`, fourth cut). This is listed in `signoff/pending`.
 
-The residual after trim has three parts. A 1 % change of G moves the model's bandwidth by 8.7 %, so half of the largest step (0.32 %) is 2.8 % of bandwidth. The map's own error, the model against the transistors at tt, is 1.5 % on the extracted core at code 4 (492.3 kHz, `trim` bench at tt, 2026-12-23). At the three corners the steps differ from the typical ones by at most about 0.03 % of G per step, 0.5 % of bandwidth over the two steps that slow needed. Together these are 5.5 %, inside the 6 % window. When hot at low supply the steps are about 0.1 % of G smaller, and the budget does not close there. The eight samples at slow trimmed to 490.2 to 510.9 kHz and those at fast to 487.9 to 513.7 kHz (`make mismatch`, 2026-12-23).
+The published map (`model/trim_table.py`) is built by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`, written by `make corner` from the model bench at tt). The filter sees G where phase 1 ends, which the model bench measures at every code with the filter's load and clock: 1.3015 at code 4 at tt, 1.2904 at slow and 1.3043 at fast (model bench, 2026-12-23), 0.2 % above the static gain at tt. Its steps are uneven, 0.42 % to 0.69 % at tt and up to 0.73 % at fast, because the long trim devices are still settling at the end of the phase, and those of odd codes are larger.
+
+The residual after trim has three parts.
+
+| Part | Share of G | Share of bandwidth |
+|---|---|---|
+| Half of the largest step (0.73 % at fast) | 0.37 % | 3.2 % |
+| The map's model error at tt (row `model_map_bandwidth`, at most 1.5 %) | | 0.21 % (`agreement` bench, 2026-12-23) |
+| Steps at slow and fast against the typical ones, over codes 1 to 7 | up to 0.16 % | up to 1.4 % |
+| Together | | 4.8 %, against the 6 % window |
+
+A 1 % change of G moves the model's bandwidth by 8.7 % (codes 3 to 5 at tt). With the model's error at its limit of 1.5 % the parts add to 6.1 %, which is why the project holds the model to that row and not the specification's 3 %. When hot at low supply the steps are about 0.1 % of G smaller than typical, and the budget does not close there.

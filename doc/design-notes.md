@@ -76,6 +76,17 @@ The drawn core missed the settling row at slow (0.217 %, limit 0.1 %, `.ci/run` 
 - VCMI at 0.27 V to 0.42 V took the CR2 switches (0.5 um NMOS) to 19 kOhm at the top of their window at slow. Their NMOS is 1 um (7.9 kOhm). The CR1 switch on X got a 4 um PMOS for the same reason (5.7 kOhm at slow, 11.5 kOhm before).
 - The whole-filter operating point at slow failed (gmin and source stepping failed, singular matrix on the follower gate), because X, Y and the switched plates touch only capacitors and open switches. Every node has a 1 TOhm shunt to ground (`rshunt` in the sign-off configuration), a time constant of seconds.
 
+## Model from block simulations
+
+The model's parameters now come from block simulations at the corner (`benches/blocks.py`), and the model is compared with one transistor impulse response at code 4 at tt (`agreement` bench). The capacitor design point in `model/design.py` keeps its calibration, and the model that is compared shares none of it. The runs below are `signoff sim signoff/biquad.toml model --corner tt --samples 0` on 2026-12-23 on the extracted core of the fourth cut, each step changing only what it names, against the transistor bandwidth of 492.3 kHz at tt (trim bench, same day).
+
+1. Amplifier two-port at 10 MHz, plate and node capacitances from an AC run with the switches open, and G where phase 1 ends, read at the falling edge of P1 as the impulse bench samples it. The model gave 563 kHz, 14 % wide, and G moved by 0.4 % between a 5 ps and a 200 ps largest time step, because the output moves fastest at that instant. G is now read where P1 starts to fall (95 % of VDD), which changes by 0.02 % over the same steps.
+2. The CRf plate read in the gap after phase 1 stood 2.6 % above the output, the share of S3's channel charge that stays on the plate. With that share alone the model gave 453 kHz, so the share that S4 leaves on X when it opens had to enter as well. A bench that integrated the current of the held X and input nodes over a period gave charge shares that moved by tens of femtofarads between 200 ps and 20 ps steps and was dropped: the integral of the current spikes at the switch edges is not the charge that the solver moved.
+3. The model now carries each switch's channel charge. A switch that closes onto a floating node draws charge like an empty capacitor, and as it opens leaves one part on the plate and the rest on the node. The plate's share is read from its voltage after the switch opens, the node's share from the step of X or Y, each floating on 4 pF, across the same edge. A run of the whole filter that saved every node at every phase end showed, phase by phase, where the model and the transistors still parted. The node's share of S4 is 17.1 fF against the plate's 13.2 fF, so an even split was 1.6 % wide (508 kHz).
+4. The gain bench drove the clock generator with a lighter load than the filter (no CR1 switches, and a load branch on its own phases), and its faster edges left 0.2 % less of S3's charge on the CRf plate, 1.8 % of bandwidth. The gain bench now carries every switch of the filter and the fixture's next stage. The model gives 491.3 kHz, 0.21 % under the transistors (`agreement` bench at tt, the same day), with the centre frequency 0.1 % low.
+
+The transistor bandwidth itself moved by 0.12 % between a 200 ps and a 50 ps largest time step (492.3 and 492.9 kHz, one untrimmed run at tt of each), so the benches keep 200 ps.
+
 ## Mismatch samples
 
 - In the first whole sign-off run, six of the eight mismatch samples at tt failed the impulse bench's own baseline check (0.29 mV to 0.55 mV of movement against a 9.4 mV response, 3 % allowed). A sample starts from the symmetric initial condition several millivolts away from its own output offset, and rings out over microseconds, and the initial condition of Y (0.2 V) was 0.15 V below VCMI. Y now starts at a supply-dependent estimate of VCMI, and the lead-in is 3.5 us instead of 2.5 us.
@@ -97,38 +108,21 @@ The drawn core missed the settling row at slow (0.217 %, limit 0.1 %, `.ci/run` 
 - The gain deviation at ss, 1.08 V, 85 C is the follower sources' headroom at the top of the swing. A lower VCMI cures it and costs settling (fourth cut, last item), so it stays listed.
 - In an earlier run of the third cut the trim bench failed its own baseline check at the three crossings at 1.08 V with 85 C or -20 C, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C.
 - G at the default code at the crossings and the trim budget are in `doc/amplifier.md`.
+- The trim map is now built from the model. For the untrimmed bandwidths above it picks the codes of the earlier map, so the trimmed runs stand. The model bench at the five crossings (`signoff sim crossings/crossings.toml model --corner ... --samples 0`, 2026-12-23) gave untrimmed bandwidths of 588.0, 495.4, 619.6, 559.5 and 471.4 kHz in the order of the table, within 1.3 % of the transistors, and its smallest trim step was 0.34 % (ss, 1.08 V, 85 C) or more.
 
 ## Mismatch at slow and fast
 
-`make mismatch` on 2026-12-23, extracted core of the fourth cut, with the 4.5 us lead-in and the code from the published map for every sample. The trimmed bandwidth must lie within 470 to 530 kHz.
+`make mismatch` runs the trim bench with eight samples at slow and at fast, outside CI, and writes its table to `doc/mismatch.md`. The run of 2026-12-23 on the extracted core of the fourth cut, with the map built from the model, is the one in that file.
 
-| Corner | Sample | Untrimmed bandwidth (kHz) | Code | Trimmed f0 (kHz) | Trimmed bandwidth (kHz) | Trimmed peak gain (dB) |
-|---|---|---|---|---|---|---|
-| slow | nominal | 531.3 | 5 | 998.9 | 509.2 | 0.64 |
-| slow | 1 | 532.4 | 5 | 999.2 | 508.8 | 0.82 |
-| slow | 2 | 513.6 | 5 | 998.8 | 492.2 | 1.39 (miss: peak_gain) |
-| slow | 3 | 575.5 | 7 | 997.6 | 510.9 | 1.43 (miss: peak_gain) |
-| slow | 4 | 546.2 | 6 | 999.0 | 502.4 | 1.16 (miss: peak_gain) |
-| slow | 5 | 436.3 | 1 | 998.1 | 507.7 | 0.73 |
-| slow | 6 | 554.1 | 6 | 997.9 | 510.3 | 0.31 |
-| slow | 7 | 463.2 | 2 | 998.4 | 509.0 | 0.62 |
-| slow | 8 | 445.7 | 2 | 998.6 | 490.2 | 0.69 |
-| fast | nominal | 496.7 | 4 | 1002.7 | 496.7 | 0.06 |
-| fast | 1 | 487.3 | 3 | 1002.8 | 513.7 | -0.29 |
-| fast | 2 | 493.3 | 4 | 1002.3 | 493.3 | 0.13 |
-| fast | 3 | 542.5 | 6 | 1002.3 | 494.1 | 0.11 |
-| fast | 4 | 497.6 | 4 | 1002.0 | 497.6 | -0.00 |
-| fast | 5 | 413.6 | 1 | 1001.6 | 494.8 | 0.10 |
-| fast | 6 | 513.5 | 5 | 1001.7 | 487.9 | 0.25 |
-| fast | 7 | 440.9 | 2 | 1002.7 | 494.2 | 0.12 |
-| fast | 8 | 450.2 | 2 | 1002.1 | 500.4 | 0.01 |
-
-- Every sample trims into the window, with codes 1 to 7.
-- Samples 2, 3 and 4 at slow peak at 1.39, 1.43 and 1.16 dB after trim. The specification judges the peak gain at the corners, where it holds (0.64 dB at slow), and `scripts/mismatch.py` marks these samples as misses all the same; they are listed.
-- The run of the cut with the follower reference at L = 1 um spread the untrimmed bandwidth at slow over 381 to 651 kHz and needed codes 0 and 10; this run spreads it over 436 to 576 kHz. The eight samples at tt (`signoff sim signoff/biquad.toml trim --corner tt --samples 8`) trim to 499.8 to 512.3 kHz, one of them from code 0.
+- Every sample trims into the window, 490.2 to 513.6 kHz at slow and 493.3 to 521.6 kHz at fast, with codes 0 to 7.
+- Samples 3 and 4 at slow peak at 1.43 and 1.16 dB after trim. The specification judges the peak gain at the corners, where it holds (0.64 dB at slow), and `scripts/mismatch.py` marks these samples as misses all the same. They are listed.
+- The same runs with the earlier map, built from the static G and the calibrated capacitor design point, chose other codes for three samples: sample 2 at slow went to code 5 and peaked at 1.39 dB, and samples 5 and 6 at fast went to codes 1 and 5 (494.8 and 487.9 kHz against 521.6 and 513.5 kHz now). The untrimmed runs are the same.
+- The run of the cut with the follower reference at L = 1 um spread the untrimmed bandwidth at slow over 381 to 651 kHz and needed codes 0 and 10; this run spreads it over 436 to 576 kHz. The eight samples at tt are judged by the sign-off itself.
 - An earlier run of the third cut with a 3.5 us lead-in lost one sample to the bench's baseline check, which is why the lead-in is 4.5 us.
 
 ## Run time
+
+With the model and agreement benches and the trim-device fault, `make signoff` (both configurations, the build already made) took 19 minutes 40 seconds on 8 cores and 111 CPU-minutes of user time on 2026-12-23, and ended `SIGNOFF PASS biquad` and `SIGNOFF PASS core`. The model bench takes about 40 s on one thread at a corner, the agreement bench about 5 minutes, most of it the transistor impulse response.
 
 A whole-filter transient of 1 us took 28 s on one thread with the schematic core, 106 s with Magic's extracted core and 31 s with the merged extracted core (2026-12-23). The trim bench at tt on the merged extracted core, untrimmed with a 1.2 us lead-in and no second run because the code stayed 4, took about 5 minutes of wall time on one thread against about 9 minutes for the two 8.55 us runs of the previous bench on the schematic, timed from the run logs and not measured side by side. Off 1.2 V and 27 C, and for every mismatch sample, the untrimmed run keeps the 4.5 us lead-in and the trimmed run starts from its end state with a 1.2 us lead-in.
 
