@@ -122,13 +122,13 @@ def groups(closed):
 
 
 def channels(d):
-    """Per plate: its capacitance, the plate's share of the channel charge of
-    the switch to its driven node and of the switch to its floating node, and
-    the floating node's share (F)"""
+    """Per plate, the charge per volt left on it by the switch to its driven
+    node and by the switch to its floating node, and that left on the
+    floating node (F)"""
     caps = {a: c for a, b, c in capacitors(d) if a.startswith("p_")}
     ratios = {PLATE_R1: (d.sample_r1, d.join_r1, d.node_r1), PLATE_RF: (d.sample_rf, d.join_rf, d.node_rf),
               PLATE_R2: (1.0, d.join_r2, d.node_r2)}
-    return {plate: (caps[plate], (sample - 1) * caps[plate], (join - 1) * caps[plate], node)
+    return {plate: ((sample - 1) * caps[plate], (join - 1) * caps[plate], node)
             for plate, (sample, join, node) in ratios.items()}
 
 
@@ -201,7 +201,7 @@ def phase_system(d, phase, isolated=False):
         # channel charge on the plate and the rest on a floating node. One that
         # closes now draws its channel charge from the group, like a capacitor
         # that starts empty.
-        for plate, (_, sample_share, join_share, node_share) in channel.items():
+        for plate, (sample_share, join_share, node_share) in channel.items():
             left = before.get(plate)
             if left in DRIVEN:
                 if root[plate] == r:

@@ -13,10 +13,10 @@ import numpy as np
 
 import filter as model
 import hz
+from design import DEFAULT_CODE
 
 CORNER = ROOT / "model" / "corner_tt.json"
 OUTPUT = ROOT / "model" / "trim_table.py"
-DEFAULT_CODE = 4
 TARGET_BW = 500e3
 # G of the part against the typical G, over which the map is written
 RATIO_RANGE = (0.93, 1.06)

@@ -400,12 +400,17 @@ def test_noise_transfer_meets_parseval(ideal, pick):
     assert simulated == pytest.approx(expected, rel=0.04)
 
 
-def test_sampled_plates_settle_at_kt_over_c(ideal):
-    print("with G = 0 the network is passive, and the plates that leave the input and output hold kT/C")
+def passive(ideal):
+    """The ideal corner with G = 0 and a silent amplifier: its design, settled
+    state covariance and temperature in kelvin"""
     corner = replace(ideal, gain_by_code=[0.0] * model.CODES, output_noise_uvrms=0.0)
     d = model.design(corner, CODE)
-    covariance = settled_covariance(d, model.noise_sources(corner, CODE))
-    kelvin = corner.temp + 273.15
+    return d, settled_covariance(d, model.noise_sources(corner, CODE)), corner.temp + 273.15
+
+
+def test_sampled_plates_settle_at_kt_over_c(ideal):
+    print("with G = 0 the network is passive, and the plates that leave the input and output hold kT/C")
+    d, covariance, kelvin = passive(ideal)
     for plate, capacitance in ((hz.PLATE_R1, d.cr1), (hz.PLATE_RF, d.crf)):
         index = hz.INDEX[plate]
         assert covariance[index, index] == pytest.approx(2 * BOLTZMANN * kelvin / capacitance, rel=1e-6), plate
@@ -416,10 +421,7 @@ def test_sampled_plates_settle_at_kt_over_c(ideal):
                    "equilibrium, outside the 2 % that the test asks")
 def test_passive_nodes_settle_at_kt_over_c(ideal):
     print("with G = 0 the network is passive, and X, Y and the CR2 plate settle at kT/C")
-    corner = replace(ideal, gain_by_code=[0.0] * model.CODES, output_noise_uvrms=0.0)
-    d = model.design(corner, CODE)
-    covariance = settled_covariance(d, model.noise_sources(corner, CODE))
-    kelvin = corner.temp + 273.15
+    d, covariance, kelvin = passive(ideal)
 
     # The switches are open at the end of the phase, so X and Y see only C1, C2 and C3
     # and the CR2 plate is a node of its own. Thermal equilibrium then holds every

@@ -85,6 +85,8 @@ The model's parameters now come from block simulations at the corner (`benches/b
 3. The model now carries each switch's channel charge. A switch that closes onto a floating node draws charge like an empty capacitor, and as it opens leaves one part on the plate and the rest on the node. The plate's share is read from its voltage after the switch opens, the node's share from the step of X or Y, each floating on 4 pF, across the same edge. A run of the whole filter that saved every node at every phase end showed, phase by phase, where the model and the transistors still parted. The node's share of S4 is 17.1 fF against the plate's 13.2 fF, so an even split was 1.6 % wide (508 kHz).
 4. The gain bench drove the clock generator with a lighter load than the filter (no CR1 switches, and a load branch on its own phases), and its faster edges left 0.2 % less of S3's charge on the CRf plate, 1.8 % of bandwidth. The gain bench now carries every switch of the filter and the fixture's next stage. The model gives 491.3 kHz, 0.21 % under the transistors (`agreement` bench at tt, the same day), with the centre frequency 0.1 % low.
 
+The model's tests found two faults of the model itself. The kT/C of a switch that leaves X or Y sat on its plate alone, which the next phase resets from a driven node, so the opposite charge left on X or Y was lost; every switch now leaves a charge on both sides, of variance kT times the series capacitance between them, and the noise estimate at tt rose from 306 to 341 uVrms. H(z) also took the input in phase 1 only, so a model with CR1 clocked the other way showed no output; it now takes the input in both phases. The two switches that leave X at the same edge are still taken as independent sources, which holds X 3.3 % above thermal equilibrium in a passive check (listed).
+
 The transistor bandwidth itself moved by 0.12 % between a 200 ps and a 50 ps largest time step (492.3 and 492.9 kHz, one untrimmed run at tt of each), so the benches keep 200 ps.
 
 ## Mismatch samples
