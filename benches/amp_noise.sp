@@ -6,11 +6,12 @@ Amplifier output noise at the default code
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* trim code 4
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 {vdd}
-VT3 trim3 0 0
+* trim pins at the default code
+.include default_code.spice
+VT0 trim0 0 {vdd*(default_code-2*floor(default_code/2))}
+VT1 trim1 0 {vdd*(floor(default_code/2)-2*floor(default_code/4))}
+VT2 trim2 0 {vdd*(floor(default_code/4)-2*floor(default_code/8))}
+VT3 trim3 0 {vdd*floor(default_code/8)}
 
 * differential input around VCMI
 VDIF dif 0 dc 0 ac 1

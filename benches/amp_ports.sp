@@ -3,7 +3,8 @@ Amplifier ports at the default code
 * +-200 mV differential input, with the inputs fed through 1 kOhm as in the
 * gain bench and the filter's load on each output.
 
-.param code=4
+.include default_code.spice
+.param code={default_code}
 .param probe=1
 .param drive_in=0
 .param drive_out=0

@@ -6,10 +6,17 @@ VDD vdd 0 PWL(0 0 1u {vdd})
 * bench current, rising with the supply, then 10 % up at 15 us with a 10 ns edge
 IBIAS vdd ibias PWL(0 0 1u 10u 15u 10u 15.01u 11u)
 
-* inputs at VCMI through 1 kOhm per side, trim code 4
+* trim pins at the default code, high pins on the ramping supply
+.include default_code.spice
+ET0 trim0 0 vdd 0 {default_code-2*floor(default_code/2)}
+ET1 trim1 0 vdd 0 {floor(default_code/2)-2*floor(default_code/4)}
+ET2 trim2 0 vdd 0 {floor(default_code/4)-2*floor(default_code/8)}
+ET3 trim3 0 vdd 0 {floor(default_code/8)}
+
+* inputs at VCMI through 1 kOhm per side
 RSP vcmi inp 1k
 RSN vcmi inn 1k
-XCORE vdd 0 inp inn outp outn 0 0 vdd 0 ibias vcmi core
+XCORE vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 ibias vcmi core
 
 * load per side
 CLP outp 0 0.5p

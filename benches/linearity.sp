@@ -1,6 +1,8 @@
 Amplifier gain, trim codes and linearity
 
-.param code=4
+.include default_code.spice
+.param code={default_code}
+.csparam default_code={default_code}
 .param probe=1
 .param drive_in=0
 .param drive_out=0
@@ -57,7 +59,7 @@ ac lin 1 1k 1k
 let gout_ms = 1e3/abs(v(outp))
 echo "gout_ms = $&gout_ms"
 
-* input two-port of the differential half circuit at 10 MHz, code 4
+* input two-port of the differential half circuit at 10 MHz, default code
 * One run drives the inputs and one the outputs, and the two are solved for y11 and y12,
 * so no port of the core needs an ideal AC short. Input currents are read across the
 * 1 kOhm source resistors. input_cap_ff is y11 per side with the outputs at AC ground,
@@ -88,10 +90,16 @@ let reverse_cap = -1e15*imag(y12)/omega
 echo "input_cap_ff = $&input_cap"
 echo "output_input_cap_ff = $&reverse_cap"
 
-* incremental gain over +-200 mV at codes 0, 4 and 15
+* incremental gain over +-200 mV at codes 0 and 15 and the default code
 * Every analysis starts from an empty plot list, so a failed one leaves no old vector behind.
+set gain_codes = ( 0 15 )
+if default_code > 0
+  if default_code < 15
+    set gain_codes = ( 0 $&default_code 15 )
+  end
+end
 set worst = 0
-foreach c 0 4 15
+foreach c $gain_codes
   alterparam code = $c
   reset
   destroy all
@@ -106,9 +114,9 @@ foreach c 0 4 15
 end
 echo "deviation_pct = $worst"
 
-* smallest drain-source voltage over the sweep at code 4
+* smallest drain-source voltage over the sweep at the default code
 * The positive side sees both ends of the swing, so it stands for both sides.
-alterparam code = 4
+alterparam code = $&default_code
 reset
 destroy all
 dc vdif -0.2 0.2 0.01
@@ -125,7 +133,7 @@ echo "out_min_v = $&out_min"
 echo "out_max_v = $&out_max"
 echo "fold_diode_max_v = $&diode_max"
 
-* gain at zero input for every code, largest step and span against code 4
+* gain at zero input for every code, largest step and span against the default code
 set stepmax = 0
 set falls = 0
 set n = 0
@@ -150,7 +158,7 @@ while $n < 16
       set stepmax = "$&stepabs"
     end
   end
-  if $n = 4
+  if $n = $&default_code
     set gdefault = "$&gn"
   end
   set gprev = "$&gn"

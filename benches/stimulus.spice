@@ -3,7 +3,8 @@
 * Its clock comes from the bench, to keep a second clock generator out of
 * every run.
 
-.param code=4
+.include default_code.spice
+.param code={default_code}
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
