@@ -5,13 +5,19 @@ Amplifier settling into the filter load
 * The end of the phase is taken where P1 starts to fall, before the switch edge kicks
 * the output. A second run holds the clock high from the middle of that phase, so CRf
 * stays on the output and the output reaches the value that the end of the phase is
-* judged against.
+* judged against. The three runs repeat at the default code and at the codes that
+* switch on the long trim devices, which still settle where the phase ends.
 
 .include ../cells/caps.spice
+.include default_code.spice
 
+.param code={default_code}
+.csparam default_code={default_code}
 .param hold=0
 .param period=10n
-.param tstep={4*period + 0.96n}
+.param tguess={4*period + 0.96n}
+.csparam tguess={tguess}
+.param tstep={tguess}
 .param tmid={4*period + 3n}
 .param xcm=0.8
 .param xdif=-0.1
@@ -20,11 +26,11 @@ Amplifier settling into the filter load
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 
-* trim code 4
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 {vdd}
-VT3 trim3 0 0
+* trim pins
+VT0 trim0 0 {vdd*(code-2*floor(code/2))}
+VT1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT3 trim3 0 {vdd*floor(code/8)}
 
 * bench clock, 100 MHz with 50 ps edges, optionally held high from tmid
 VCK ckraw 0 PULSE(0 {vdd} 0.5n 50p 50p 4.95n {period})
@@ -81,48 +87,106 @@ CWON outn 0 0.1p
 set num_threads=1
 save v(outp) v(outn) v(p1) v(vdd)
 
-* find where phase 1 of the fifth cycle starts at this corner
-* Each run starts from an empty plot list, so a failed run leaves no old vector behind.
-destroy all
-tran 5p 43n
-let half = 0.5*v(vdd)[0]
-meas tran tstart when v(p1)=$&half rise=5
-let tedge = tstart - 25p
-set tedge_run = "$&tedge"
+* codes, the default first
+set settle_codes = ( $&default_code )
+foreach c 1 3 7 15
+  if $c <> default_code
+    set settle_codes = ( $settle_codes $c )
+  end
+end
 
-* normal clock, step centred on the phase 1 edge, output at the end of that phase
-destroy all
-alterparam tstep = $tedge_run
-alterparam hold = 0
-reset
-tran 5p 52n
-let od = v(outp) - v(outn)
-let half = 0.5*v(vdd)[0]
-let top = 0.95*v(vdd)[0]
-meas tran tstart when v(p1)=$&half rise=5
-meas tran tend when v(p1)=$&top fall=5
-meas tran vbefore find od at=$tedge_run
-meas tran vend find od at=$&tend
-let startns = tstart*1e9
-let endns = tend*1e9
-echo "phase_start_ns = $&startns"
-echo "phase_end_ns = $&endns"
-set tend_run = "$&tend"
-set vend_run = "$&vend"
-set vbefore_run = "$&vbefore"
+* name endings, since a variable name would run on into them
+set mv = "_mv"
+set pct = "_pct"
 
-* clock held high, CRf stays on the output
-destroy all
-alterparam tstep = $tedge_run
-alterparam hold = 1
-reset
-tran 5p 90n
-let od = v(outp) - v(outn)
-meas tran vfinal find od at=85n
-let stepmv = 1e3*(vfinal - $vbefore_run)
-let err = 100*abs($vend_run - vfinal)/abs(vfinal - $vbefore_run)
-echo "output_step_mv = $&stepmv"
-echo "error_pct = $&err"
+* Every measure starts from an out-of-range value, since a failed one keeps the value
+* that it had. A code with a failed measure prints no error, and neither does the bench.
+set worst = 0
+set failed = 0
+foreach c $settle_codes
+  alterparam code = $c
+
+  * find where phase 1 of the fifth cycle starts at this corner
+  destroy all
+  alterparam tstep = $&tguess
+  alterparam hold = 0
+  reset
+  tran 5p 43n
+  let half = 0.5*v(vdd)[0]
+  let tstart = 1e30
+  meas tran tstart when v(p1)=$&half rise=5
+  if tstart > 1e29
+    echo "settle: no phase 1 edge at code $c"
+    set failed = 1
+    continue
+  end
+  let tedge = tstart - 25p
+  set tedge_run = "$&tedge"
+
+  * normal clock, step centred on the phase 1 edge, output at the end of that phase
+  destroy all
+  alterparam tstep = $tedge_run
+  reset
+  tran 5p 52n
+  let od = v(outp) - v(outn)
+  let half = 0.5*v(vdd)[0]
+  let top = 0.95*v(vdd)[0]
+  let tstart = 1e30
+  let tend = 1e30
+  meas tran tstart when v(p1)=$&half rise=5
+  meas tran tend when v(p1)=$&top fall=5
+  if tstart > 1e29 or tend > 1e29
+    echo "settle: no phase 1 start or end at code $c"
+    set failed = 1
+    continue
+  end
+  let vbefore = 1e30
+  let vend = 1e30
+  meas tran vbefore find od at=$tedge_run
+  meas tran vend find od at=$&tend
+  if vbefore > 1e29 or vend > 1e29
+    echo "settle: no output before the step or at the end of the phase at code $c"
+    set failed = 1
+    continue
+  end
+  if $c = $&default_code
+    let startns = tstart*1e9
+    let endns = tend*1e9
+    echo "phase_start_ns = $&startns"
+    echo "phase_end_ns = $&endns"
+  end
+  set vend_run = "$&vend"
+  set vbefore_run = "$&vbefore"
+
+  * clock held high, CRf stays on the output
+  destroy all
+  alterparam tstep = $tedge_run
+  alterparam hold = 1
+  reset
+  tran 5p 90n
+  let od = v(outp) - v(outn)
+  let vfinal = 1e30
+  meas tran vfinal find od at=85n
+  if vfinal > 1e29
+    echo "settle: no final output at code $c"
+    set failed = 1
+    continue
+  end
+  let stepmv = 1e3*(vfinal - $vbefore_run)
+  let err = 100*abs($vend_run - vfinal)/abs(vfinal - $vbefore_run)
+  echo "output_step_code$c$mv = $&stepmv"
+  echo "error_code$c$pct = $&err"
+  if err > $worst
+    set worst = "$&err"
+  end
+end
+
+* worst code
+if $failed = 0
+  echo "error_pct = $worst"
+else
+  echo "settle: a code was not measured, so the bench gives no error"
+end
 .endc
 
 .end
