@@ -14,82 +14,183 @@
 *   load output side  0.5   2.0   PMOS
 *   load far side     0.5   2.0   PMOS, as the CR1 X side
 
+.include ../cells/caps.spice
+.include default_code.spice
+
+.csparam vcm={vcm}
+
 vdd vdd 0 {vdd}
 
-* switches, closed from the rails
-xin   in   in_f   vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xx    x    x_f    vdd 0 vdd 0 tgate wn=0.5u wp=4u
-xcrfx crfx crfx_f vdd 0 vdd 0 tgate wn=2u   wp=40u
-xcrfo out  out_f  vdd 0 vdd 0 tgate wn=2u   wp=40u
-xy    y    y_f    vdd 0 vdd 0 tgate wn=1u wp=0.5u
-xvcmi vcmi vcmi_f vdd 0 vdd 0 tgate wn=1u wp=0.5u
-xload load load_f vdd 0 vdd 0 tgate wn=0.5u wp=2u
-xfar  far  far_f  vdd 0 vdd 0 tgate wn=0.5u wp=2u
+* amplifier core at the default code, inputs at VCMI through 1 kOhm per side
+IBIAS vdd ibias 10u
+VT0 trim0 0 {vdd*(default_code-2*floor(default_code/2))}
+VT1 trim1 0 {vdd*(floor(default_code/2)-2*floor(default_code/4))}
+VT2 trim2 0 {vdd*(floor(default_code/4)-2*floor(default_code/8))}
+VT3 trim3 0 {vdd*floor(default_code/8)}
+RSP vcmi inp 1k
+RSN vcmi inn 1k
+XCORE vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 ibias vcmi core
 
-* node sources, a fixed centre plus a swept offset, and 1 mV probes
-* The centres are the typical common modes of the filter: X 0.75 V, the
-* output 0.8 V, Y and VCMI 0.3 V, each swept by +-0.1 V.
-vin   in   in_c   {vcm}
-vx    x    x_c    0.75
-vcrfx crfx crfx_c 0.75
-vout  out  out_c  0.8
-vy    y    y_c    0.3
-vvcmi vcmi vcmi_c 0.3
-vload load load_c 0.8
-vfar  far  far_c  0.75
-vwin   in_c   0 0
-vwx    x_c    0 0
-vwcrfx crfx_c 0 0
-vwout  out_c  0 0
-vwy    y_c    0 0
-vwvcmi vcmi_c 0 0
-vwload load_c 0 0
-vwfar  far_c  0 0
-vpin   in_f   in   1m
-vpx    x_f    x    1m
-vpcrfx crfx_f crfx 1m
-vpcrfo out_f  out  1m
-vpy    y_f    y    1m
-vpvcmi vcmi_f vcmi 1m
-vpload load_f load 1m
-vpfar  far_f  far  1m
+* branch capacitors, each on its own AC source
+VCR1 cr1 0 dc 0 ac 1
+XCR1 cr1 0 cap_cr1
+VCRF crf 0 dc 0 ac 1
+XCRF crf 0 cap_crf
+VCR2 cr2 0 dc 0 ac 1
+XCR2 cr2 0 cap_cr2
+
+* switches, closed from the rails
+xin   sw_in   sw_in_f   vdd 0 vdd 0 tgate wn=1u   wp=0.5u
+xx    sw_x    sw_x_f    vdd 0 vdd 0 tgate wn=0.5u wp=4u
+xcrfx sw_crfx sw_crfx_f vdd 0 vdd 0 tgate wn=2u   wp=40u
+xcrfo sw_out  sw_out_f  vdd 0 vdd 0 tgate wn=2u   wp=40u
+xy    sw_y    sw_y_f    vdd 0 vdd 0 tgate wn=1u   wp=0.5u
+xvcmi sw_vcmi sw_vcmi_f vdd 0 vdd 0 tgate wn=1u   wp=0.5u
+xload sw_load sw_load_f vdd 0 vdd 0 tgate wn=0.5u wp=2u
+xfar  sw_far  sw_far_f  vdd 0 vdd 0 tgate wn=0.5u wp=2u
+
+* node sources, swept over each window, and 1 mV probes
+vin   sw_in   0 0
+vx    sw_x    0 0
+vcrfx sw_crfx 0 0
+vout  sw_out  0 0
+vy    sw_y    0 0
+vvcmi sw_vcmi 0 0
+vload sw_load 0 0
+vfar  sw_far  0 0
+vpin   sw_in_f   sw_in   1m
+vpx    sw_x_f    sw_x    1m
+vpcrfx sw_crfx_f sw_crfx 1m
+vpcrfo sw_out_f  sw_out  1m
+vpy    sw_y_f    sw_y    1m
+vpvcmi sw_vcmi_f sw_vcmi 1m
+vpload sw_load_f sw_load 1m
+vpfar  sw_far_f  sw_far  1m
 
 .control
 set num_threads=1
 
-* sweep each switch over its window
-dc vwin -0.1 0.1 0.005
+* common modes of the filter from the core's operating point
+destroy all
+op
+let out_cm = (v(outp) + v(outn))/2
+let vcmi_cm = v(vcmi)
+set centre_out = "$&out_cm"
+set centre_vcmi = "$&vcmi_cm"
+
+* branch capacitances at this corner
+destroy all
+ac lin 1 1meg 1meg
+let cr1 = abs(imag(i(vcr1)))/(2*pi*1e6)
+let crf = abs(imag(i(vcrf)))/(2*pi*1e6)
+let cr2 = abs(imag(i(vcr2)))/(2*pi*1e6)
+let cr1_ff = 1e15*cr1
+let crf_ff = 1e15*crf
+let cr2_ff = 1e15*cr2
+echo "cap_cr1_ff = $&cr1_ff"
+echo "cap_crf_ff = $&crf_ff"
+echo "cap_cr2_ff = $&cr2_ff"
+set cap_cr1 = "$&cr1"
+set cap_crf = "$&crf"
+set cap_cr2 = "$&cr2"
+
+* X after CR1 from the input and CRf from the output share their charge
+let x_cm = (cr1*vcm + crf*$centre_out)/(cr1 + crf)
+set centre_x = "$&x_cm"
+echo "centre_in_v = $&vcm"
+echo "centre_x_v = $centre_x"
+echo "centre_out_v = $centre_out"
+echo "centre_y_v = $centre_vcmi"
+echo "centre_vcmi_v = $centre_vcmi"
+echo "centre_far_v = $centre_out"
+
+* CR1 input side, with the source resistance
+destroy all
+let low = vcm - 0.1
+let high = vcm + 0.1
+dc vin $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpin)))
+let tau = 1e12*(worst + 1k)*$cap_cr1
 echo "ron_in_ohm = $&worst"
-dc vwx -0.1 0.1 0.005
+echo "tau_in_ps = $&tau"
+
+* CR1 X side
+destroy all
+let low = $centre_x - 0.1
+let high = $centre_x + 0.1
+dc vx $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpx)))
+let tau = 1e12*worst*$cap_cr1
 echo "ron_x_ohm = $&worst"
-dc vwcrfx -0.1 0.1 0.005
+echo "tau_x_ps = $&tau"
+
+* CRf X side
+destroy all
+let low = $centre_x - 0.1
+let high = $centre_x + 0.1
+dc vcrfx $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpcrfx)))
+let tau = 1e12*worst*$cap_crf
 echo "ron_crf_x_ohm = $&worst"
-set crf_x = $&worst
-dc vwout -0.15 0.15 0.005
+echo "tau_crf_x_ps = $&tau"
+set crf_x = "$&worst"
+
+* CRf output side
+destroy all
+let low = $centre_out - 0.15
+let high = $centre_out + 0.15
+dc vout $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpcrfo)))
+let tau = 1e12*worst*$cap_crf
 echo "ron_crf_out_ohm = $&worst"
-set crf_out = $&worst
-dc vwy -0.1 0.1 0.005
+echo "tau_crf_out_ps = $&tau"
+set crf_out = "$&worst"
+
+* CR2 Y side
+destroy all
+let low = $centre_vcmi - 0.1
+let high = $centre_vcmi + 0.1
+dc vy $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpy)))
+let tau = 1e12*worst*$cap_cr2
 echo "ron_y_ohm = $&worst"
-dc vwvcmi -0.1 0.1 0.005
+echo "tau_y_ps = $&tau"
+
+* CR2 VCMI side
+destroy all
+let low = $centre_vcmi - 0.1
+let high = $centre_vcmi + 0.1
+dc vvcmi $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpvcmi)))
+let tau = 1e12*worst*$cap_cr2
 echo "ron_vcmi_ohm = $&worst"
-dc vwload -0.15 0.15 0.005
+echo "tau_vcmi_ps = $&tau"
+
+* load output side, a CR1 copy
+destroy all
+let low = $centre_out - 0.15
+let high = $centre_out + 0.15
+dc vload $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpload)))
+let tau = 1e12*worst*$cap_cr1
 echo "ron_load_ohm = $&worst"
-dc vwfar -0.1 0.1 0.005
+echo "tau_load_ps = $&tau"
+
+* load far side, on the next stage's X at the output common mode
+destroy all
+let low = $centre_out - 0.1
+let high = $centre_out + 0.1
+dc vfar $&low $&high 0.005
 let worst = vecmax(1m/abs(i(vpfar)))
+let tau = 1e12*worst*$cap_cr1
 echo "ron_load_far_ohm = $&worst"
+echo "tau_load_far_ps = $&tau"
 
 * worse of the two CRf switches
-let crf = vector(2)
-let crf[0] = $crf_x
-let crf[1] = $crf_out
-let worst = vecmax(crf)
+let crf_both = vector(2)
+let crf_both[0] = $crf_x
+let crf_both[1] = $crf_out
+let worst = vecmax(crf_both)
 echo "ron_crf_max_ohm = $&worst"
 .endc
 .end
