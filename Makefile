@@ -10,6 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PYLIB := build/pylib
 LAYOUT := build/layout/core.gds
 SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim
+RESPONSE_PLOT := build/response/response_tt.png
 MISMATCH_CORNERS ?= slow,fast
 MISMATCH_SAMPLES ?= 8
 
@@ -64,11 +65,12 @@ corner: setup
 test: setup $(PYLIB)/gdstk
 	$(RUN) $(PYTHON) -m pytest -v tests
 
-# the filter at typical, untrimmed and trimmed, then its figures
-response: setup
+# the filter at typical, untrimmed and trimmed, then its figures and its gain plot
+response: setup extract
 	@status=0; $(RUN) signoff sim $(CONFIG) trim --corner tt --samples 0 || status=$$?; \
 	echo "response: figures in $(SIM_RUN).trim/spec/trim/tt/command.log"; \
 	grep -E '^[a-z0-9_]+ = ' $(SIM_RUN).trim/spec/trim/tt/command.log || status=1; \
+	$(PYTHON) scripts/response_plot.py $(SIM_RUN).trim/spec/trim/tt $(RESPONSE_PLOT) || status=1; \
 	exit $$status
 
 # one bench at one corner

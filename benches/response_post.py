@@ -202,8 +202,8 @@ def response_figures(h, period):
     }
 
 
-def analyse(time, vout, vin, p1):
-    """Figures of one impulse-response record, as a dict."""
+def impulse_response(time, vout, vin, p1):
+    """Response per volt of input from the impulse on, its sample period and the baseline."""
     instants, outputs, inputs = sample_phase1(time, vout, vin, p1)
     n0, x0 = find_impulse(inputs)
 
@@ -242,7 +242,13 @@ def analyse(time, vout, vin, p1):
             f"peak of {1e3 * largest:.3f} mV ({100 * deviation / largest:.1f} %, "
             f"{100 * FLATNESS:g} % allowed)")
 
-    figures = response_figures(response / x0, period)
+    return response / x0, period, baseline
+
+
+def analyse(time, vout, vin, p1):
+    """Figures of one impulse-response record, as a dict."""
+    h, period, baseline = impulse_response(time, vout, vin, p1)
+    figures = response_figures(h, period)
     figures["baseline_mv"] = 1e3 * baseline
     return figures
 

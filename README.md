@@ -76,7 +76,7 @@ The model is never fitted to the filter's response. It writes its corner file in
 
 ## Trim
 
-G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`). A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
+G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`). The same script writes the default code into `benches/default_code.spice`, which every deck includes, so the benches follow the map. A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
 
 ## Using it
 
@@ -86,9 +86,11 @@ On a fresh machine, these commands do all the set-up that they need (a Python en
 
 ```
 make extract     # the core layout, its extraction and the merged netlist
-make response    # the filter at typical, untrimmed and trimmed, with its figures
+make response    # the filter at typical, untrimmed and trimmed, with its figures and gain plot
 make check       # generated files, tests, then signoff run on every configuration
 ```
+
+`make response` draws the gain of the response that the trim bench judged, trimmed or at the default code, in `build/response/response_tt.png`.
 
 `make mismatch` runs the trim bench with eight samples at slow and at fast and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at tt, copies its corner file to `model/corner_tt.json` and rebuilds the trim map from it, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
 
