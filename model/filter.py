@@ -135,6 +135,18 @@ def response(corner, code, freqs):
     return hz.response(design(corner, code), freqs)
 
 
+# gain that trims the bandwidth
+
+def gain_for_bandwidth(corner, target=hz.F0 / hz.Q):
+    """G* of a corner: the G that puts the model's bandwidth at the target,
+    with every other parameter the corner's
+
+    The search starts midway between the G of the end codes.
+    """
+    start = math.sqrt(corner.gain_by_code[0] * corner.gain_by_code[-1])
+    return hz.gain_for_bandwidth(design(corner, 0).with_gain(start), target)
+
+
 # trim steps
 
 def trim_steps_pct(corner):

@@ -301,6 +301,64 @@ def figures(d, fs=FS, lo=100e3, hi=10e6):
     return Figures(f0=f0, bw=high - low, peak_db=20 * math.log10(peak))
 
 
+def stable(d):
+    """All poles inside the unit circle"""
+    return bool(np.max(np.abs(poles(d))) < 1.0)
+
+
+def gain_for_bandwidth(d, target=F0 / Q, step=0.01, walks=40, iterations=40):
+    """G that puts the -3 dB bandwidth of a design at a target (Hz)
+
+    The bandwidth falls as G rises, down to zero where the poles reach the
+    unit circle. The search walks from the design's own G in steps of 1 %
+    until the target is bracketed, then bisects on log G. Past the unit
+    circle the bandwidth of the unit-circle response rises again, so every
+    trial G must give a stable filter. A target that no stable G within the
+    walk reaches raises ValueError.
+    """
+    if not target > 0:
+        raise ValueError(f"bandwidth target {target!r} is not a positive frequency")
+
+    def excess(gain):
+        trial = d.with_gain(gain)
+        if not stable(trial):
+            raise ValueError(f"G {gain:.4f} is unstable before the bandwidth reaches {target / 1e3:.1f} kHz")
+        try:
+            return math.log(figures(trial).bw / target)
+        except ValueError as error:
+            raise ValueError(f"no G gives a bandwidth of {target / 1e3:.1f} kHz ({error} at G {gain:.4f})") from None
+
+    # walk until the bandwidth crosses the target
+    low = high = d.gain
+    error = excess(low)
+    if error == 0.0:
+        return low
+    rising = error > 0
+    for _ in range(walks):
+        ahead = (high if rising else low) * (1 + step if rising else 1 / (1 + step))
+        moved = excess(ahead)
+        if abs(moved) >= abs(error) and (moved > 0) == (error > 0):
+            raise ValueError(f"the bandwidth does not fall as G rises near G {ahead:.4f}")
+        if rising:
+            low, high = high, ahead
+        else:
+            low, high = ahead, low
+        if (moved > 0) != (error > 0) or moved == 0.0:
+            break
+        error = moved
+    else:
+        raise ValueError(f"no G within {walks} steps of {step:.0%} gives a bandwidth of {target / 1e3:.1f} kHz")
+
+    # bisect on log G, with the bandwidth above the target at low
+    for _ in range(iterations):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def _crossing(magnitude, a, b, level):
     """Frequency between a and b where the magnitude crosses level"""
     ga = magnitude([a])[0] - level

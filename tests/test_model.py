@@ -487,3 +487,34 @@ def test_falling_trim_step_is_found(ideal):
     assert steps[7] == pytest.approx(100 * (1.005 ** 2 / 0.997 - 1), abs=1e-9)
     assert np.allclose(np.delete(steps, [6, 7]), 0.5, rtol=0, atol=1e-9)
     assert [k for k, step in enumerate(steps) if step < 0] == [6]
+
+
+# gain that trims the bandwidth
+
+def test_gain_star_of_the_ideal_corner(ideal):
+    star = model.gain_for_bandwidth(ideal)
+    print(f"G* {star:.6f} against the ideal design's {design.ideal().gain:.6f}")
+    assert star == pytest.approx(design.ideal().gain, rel=1e-5)
+
+
+@pytest.mark.parametrize("target", [450e3, 550e3])
+def test_gain_star_meets_its_target(ideal, target):
+    star = model.gain_for_bandwidth(ideal, target)
+    width = hz.figures(model.design(ideal, CODE).with_gain(star)).bw
+    print(f"{target / 1e3:.0f} kHz at G* {star:.5f}, bandwidth there {width / 1e3:.4f} kHz")
+    assert width == pytest.approx(target, rel=1e-6)
+    assert (star < design.ideal().gain) == (target > 500e3)
+
+
+def test_gain_star_ignores_the_gain_of_the_codes(ideal):
+    print("G* depends on the rest of the corner, not on G at any code")
+    shifted = replace(ideal, gain_by_code=[1.20 * 1.01 ** code for code in range(model.CODES)])
+    assert model.gain_for_bandwidth(shifted) == pytest.approx(model.gain_for_bandwidth(ideal), rel=1e-9)
+
+
+@pytest.mark.parametrize("target", [20e6, 0.0, -500e3])
+def test_gain_star_out_of_reach_fails(ideal, target):
+    print(f"a bandwidth of {target / 1e3:g} kHz has no G")
+    with pytest.raises(ValueError) as caught:
+        model.gain_for_bandwidth(ideal, target)
+    print(f"  {caught.value}")

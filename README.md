@@ -78,6 +78,8 @@ The model is never fitted to the filter's response. It writes its corner file in
 
 G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`). A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
 
+The `margin` bench tells how much reach a part has left. From the same block simulations as the model bench it solves G*, the G that puts the model's bandwidth at exactly 500 kHz with the part's other parameters (`gain_for_bandwidth` in `model/filter.py`), and prints how far G* lies above G at code 0 and below G at code 15. The part trims into the window when both margins are positive. `scripts/peak_split.py` takes two corner files and splits the model's peak gain after trim between them among G, the drawn arrays, the plate and node parasitics, the channel charges and the amplifier's input two-port, moving one group at a time in both orders, at the code that the map gives and at G*.
+
 ## Using it
 
 You need ngspice, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python (`PYTHON_EXE`, with the `klayout` module), Magic, netgen, Python 3 and the sign-off command `signoff`. `signoff` is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
