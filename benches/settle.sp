@@ -19,8 +19,9 @@ Amplifier settling into the filter load
 .csparam tguess={tguess}
 .param tstep={tguess}
 .param tmid={4*period + 3n}
-.param xcm=0.8
+.param xcm=0.75
 .param xdif=-0.1
+.csparam vcm={vcm}
 
 * supply and bench current
 VDD vdd 0 {vdd}
@@ -56,6 +57,8 @@ XS6N r2n vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
 XCR2N r2n 0 cap_cr2
 
 * X nodes of the filter, held by the bench behind C2-sized capacitors
+* Their common mode is set in the control block from the core's operating point, since
+* a fixed level adds a common-mode step to the output when CRf returns from X.
 VXP xsp 0 {xcm + xdif/2}
 VXN xsn 0 {xcm - xdif/2}
 RXP xsp xp 1k
@@ -83,8 +86,28 @@ XCLN ln 0 cap_cr1
 CWOP outp 0 0.1p
 CWON outn 0 0.1p
 
+* branch capacitors for the level of X, each on its own AC source
+VCR1 cr1 0 dc 0 ac 1
+XCR1 cr1 0 cap_cr1
+VCRF crf 0 dc 0 ac 1
+XCRF crf 0 cap_crf
+
 .control
 set num_threads=1
+
+* level of X, where CR1 from the input and CRf from the output share their charge
+destroy all
+op
+let out_cm = (v(outp) + v(outn))/2
+set centre_out = "$&out_cm"
+destroy all
+ac lin 1 1meg 1meg
+let cr1 = abs(imag(i(vcr1)))
+let crf = abs(imag(i(vcrf)))
+let x_cm = (cr1*vcm + crf*$centre_out)/(cr1 + crf)
+echo "centre_out_v = $centre_out"
+echo "centre_x_v = $&x_cm"
+alterparam xcm = $&x_cm
 save v(outp) v(outn) v(p1) v(vdd)
 
 * codes, the default first
