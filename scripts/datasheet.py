@@ -30,14 +30,14 @@ GENERATOR = "scripts/datasheet.py"
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
-CORNERS = ("tt", "slow", "fast")
 TRIM_FIGURES = ("bw_untrimmed_khz", "code", "f0_khz", "bw_khz", "peak_gain_db")
 MODEL_BENCHES = {"model": "model", "agreement": "model against the extracted core"}
 FREQUENCIES = np.geomspace(100e3, 10e6, 400)
 PLOTS = {"response": "datasheet_response.png", "gain": "datasheet_gain.png", "mismatch": "datasheet_mismatch.png"}
 DPI = 100
-COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+COLOURS = ("tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple")
 PASSIVES = {"wcs": "worst case", "bcs": "best case"}
+STATISTICS = {"mean": 1, "sigma": 1, "sigma/mean": 1, "3sigma": 2}
 
 
 class InputError(Exception):
@@ -115,7 +115,38 @@ def read_config(path):
     for row in rows:
         if "name" not in row or "figure" not in row:
             raise InputError(f"{path}: a row has no name or figure")
+        if "statistic" in row and row["statistic"] not in STATISTICS:
+            raise InputError(f"{path}: row {row['name']} has the statistic '{row['statistic']}', not one of "
+                             f"{', '.join(STATISTICS)}")
+    names = [corner.get("name") for corner in corners]
+    if not names:
+        raise InputError(f"{path} and its includes have no [[corner]], so no row has a corner to be judged at")
+    if None in names or len(set(names)) != len(names):
+        raise InputError(f"{path}: a [[corner]] has no name, or two have the same one")
     return {"name": data.get("name", path.stem), "path": path, "corners": corners, "rows": rows}
+
+
+def corner_names(config):
+    return [corner["name"] for corner in config["corners"]]
+
+
+def typical_corner(config):
+    """The corner of a sampled row without corners: the first typical one, as the sign-off picks it"""
+    for corner in config["corners"]:
+        if corner.get("process") == "tt" and all(corner.get(part, "typ") == "typ" for part in ("res", "cap", "hbt")):
+            return corner["name"]
+    return config["corners"][0]["name"]
+
+
+def judged_corners(row, config):
+    """Corners at which the sign-off judges a row, in the order of its configuration"""
+    names = corner_names(config)
+    chosen = row.get("corners") or ([typical_corner(config)] if "samples" in row else names)
+    unknown = [corner for corner in chosen if corner not in names]
+    if unknown:
+        raise InputError(f"{config['path']}: row {row['name']} names the corner {', '.join(unknown)}, "
+                         "which is no [[corner]] of the configuration")
+    return chosen
 
 
 def find_row(config, name):
@@ -209,8 +240,31 @@ def source_of(run, bench, opened):
     return "extracted " + ", ".join(extracted) if extracted else "schematic"
 
 
-def spec_row(row, values, statuses, pending_rows, run, config):
-    """One row of the specification table, with a cell for each corner"""
+def statistic_cell(row, corner, found, path):
+    """The figure that the sign-off judges for a row with a statistic, from its values at one corner"""
+    statistic, count = row["statistic"], row.get("samples")
+    expected = f"{corner}, {statistic} of {count} samples"
+    if [where for where, _ in found] != [expected] * STATISTICS[statistic]:
+        raise InputError(f"{path}: row {row['name']} at {corner} has the values at "
+                         f"{', '.join(repr(where) for where, _ in found)}, and its {statistic} gives "
+                         f"{STATISTICS[statistic]} at '{expected}'")
+    values = sorted(value for _, value in found)
+    if statistic == "sigma/mean":
+        return f"{100 * values[0]:.1f}"
+    if statistic != "3sigma":
+        return f"{shown(values[0])} ({statistic} of {count} samples)"
+
+    # show the bound that a limit judges: the mean less three sigma for a min, plus three sigma for a max
+    low, high = values
+    if "min" in row and "max" not in row:
+        return f"{shown(low)} (mean - 3 sigma of {count} samples)"
+    if "max" in row and "min" not in row:
+        return f"{shown(high)} (mean + 3 sigma of {count} samples)"
+    return f"{shown(low)} to {shown(high)} (mean - 3 sigma to mean + 3 sigma of {count} samples)"
+
+
+def spec_row(row, values, statuses, pending_rows, run, config, columns):
+    """One row of the specification table, with a cell for each corner of the filter"""
     name, about = row["name"], row.get("about", row["name"])
     reason = open_reason(pending_rows, name)
     found = values.get(name, [])
@@ -221,16 +275,21 @@ def spec_row(row, values, statuses, pending_rows, run, config):
 
     # place the values at their corners
     unit = "%" if row.get("statistic") == "sigma/mean" else row.get("unit", "")
-    judged = row.get("corners") or ([CORNERS[0]] if "samples" in row else list(CORNERS))
+    judged = judged_corners(row, config)
+    outside = [corner for corner in judged if corner not in columns]
+    if outside:
+        raise InputError(f"{config['path']}: row {name} is judged at {', '.join(outside)}, which is no corner of "
+                         "the filter's configuration, so the table has no column for it")
     cells = {}
-    for corner in CORNERS:
-        at = [value for where, value in found if re.split(r"[ ,]", where)[0] == corner]
+    for corner in columns:
+        placed = [(where, value) for where, value in found if re.split(r"[ ,]", where)[0] == corner]
+        at = [value for _, value in placed]
         if corner not in judged:
             cells[corner] = "not judged"
         elif not at:
             cells[corner] = "not measured" if reason is not None else None
-        elif row.get("statistic") == "sigma/mean":
-            cells[corner] = f"{100 * at[0]:.1f}"
+        elif "statistic" in row:
+            cells[corner] = statistic_cell(row, corner, placed, run / "spec" / "values.csv")
         elif len(at) > 1:
             cells[corner] = f"{shown(min(at))} to {shown(max(at))} ({len(at)} samples)"
         else:
@@ -256,7 +315,7 @@ def spec_row(row, values, statuses, pending_rows, run, config):
     return {"name": name, "about": about, "limit": limit_text(row), "unit": unit, "cells": cells,
             "source": source_of(run, row["figure"].split(".")[0], reason is not None), "status": status,
             "reason": reason, "config": config["name"],
-            "reason_corners": row.get("reason") if len(judged) < len(CORNERS) else None}
+            "reason_corners": row.get("reason") if len(judged) < len(columns) else None}
 
 
 def limit_text(row):
@@ -284,13 +343,13 @@ def trim_run(run, corner):
     return figures
 
 
-def tt_samples(run, count):
-    """Trim bench figures of every mismatch sample at tt"""
+def signoff_samples(run, corner, count):
+    """Trim bench figures of every mismatch sample of the sign-off run, at its typical corner"""
     samples = []
     for sample in range(1, count + 1):
-        log = run / "spec" / "trim" / f"tt_sample_{sample}" / "command.log"
-        samples.append(("tt", str(sample), printed(log, TRIM_FIGURES)))
-    extra = run / "spec" / "trim" / f"tt_sample_{count + 1}"
+        log = run / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log"
+        samples.append((corner, str(sample), printed(log, TRIM_FIGURES)))
+    extra = run / "spec" / "trim" / f"{corner}_sample_{count + 1}"
     if extra.exists():
         raise InputError(f"{extra} exists, but the specification asks for {count} samples")
     return samples
@@ -324,10 +383,10 @@ def load_model():
                          f"{error}") from None
 
 
-def model_corners(run, model):
+def model_corners(run, model, names):
     """Model corner objects written by the model bench"""
     corners = {}
-    for corner in CORNERS:
+    for corner in names:
         path = run / "spec" / "model" / corner / "corner.json"
         if not path.is_file():
             raise InputError(f"{path} is missing, so the datasheet has no model at {corner}")
@@ -385,7 +444,7 @@ def table_lines(lines, heading, path, what):
 
 def read_mismatch(path):
     """Samples of the recorded mismatch table and the sentence that names its run"""
-    lines = read_text(path, "the mismatch samples at slow and fast").splitlines()
+    lines = read_text(path, "the mismatch samples of the recorded run").splitlines()
     paragraphs = [line for line in lines if line.strip() and not line.startswith(("#", "|"))]
     if not paragraphs:
         raise InputError(f"{path}: no note that names the run")
@@ -404,6 +463,17 @@ def read_mismatch(path):
             misses += match[2].split(", ") if match[2] else []
         samples.append((cells[0], cells[1], figures, misses))
     return {"note": first_sentence(paragraphs[0]), "samples": samples, "path": path}
+
+
+def mismatch_corners(recorded, config, typical):
+    """Corners of the recorded mismatch table, in the order of the configuration"""
+    found = {corner for corner, _, _, _ in recorded["samples"]}
+    unknown = sorted(found - set(corner_names(config)))
+    if unknown:
+        raise InputError(f"{recorded['path']}: the corner {', '.join(unknown)} is no [[corner]] of {config['path']}")
+    if typical in found:
+        raise InputError(f"{recorded['path']} holds samples at {typical}, whose samples come from the sign-off run")
+    return [corner for corner in corner_names(config) if corner in found]
 
 
 CROSSINGS_SECTION = "## Crossings of the ranges"
@@ -483,12 +553,12 @@ def save(figure, path):
     print(f"datasheet: wrote {path} ({size // 1024} kB)")
 
 
-def draw_response(path, data):
+def draw_response(path, data, colours):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 3.8))
     for corner, (code, measured, modelled) in data.items():
-        axis.semilogx(FREQUENCIES / 1e6, measured, color=COLOURS[corner], label=f"{corner}, code {code}")
-        axis.semilogx(FREQUENCIES / 1e6, modelled, "--", color=COLOURS[corner], linewidth=0.9)
+        axis.semilogx(FREQUENCIES / 1e6, measured, color=colours[corner], label=f"{corner}, code {code}")
+        axis.semilogx(FREQUENCIES / 1e6, modelled, "--", color=colours[corner], linewidth=0.9)
     axis.plot([], [], "k-", label="transistors")
     axis.plot([], [], "k--", linewidth=0.9, label="model")
     axis.axhline(-3.0103, color="grey", linewidth=0.5)
@@ -501,13 +571,13 @@ def draw_response(path, data):
     plt.close(figure)
 
 
-def draw_gain(path, data):
+def draw_gain(path, data, colours):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     codes = np.arange(16)
     for corner, (gains, chosen) in data.items():
-        axis.plot(codes, gains, "o-", markersize=3, color=COLOURS[corner], label=corner)
-        axis.plot([chosen], [gains[chosen]], "s", markersize=8, markerfacecolor="none", color=COLOURS[corner])
+        axis.plot(codes, gains, "o-", markersize=3, color=colours[corner], label=corner)
+        axis.plot([chosen], [gains[chosen]], "s", markersize=8, markerfacecolor="none", color=colours[corner])
     axis.axvline(design.DEFAULT_CODE, color="grey", linewidth=0.5)
     axis.set_xlabel("trim code")
     axis.set_ylabel("G")
@@ -518,7 +588,7 @@ def draw_gain(path, data):
     plt.close(figure)
 
 
-def draw_mismatch(path, data, window):
+def draw_mismatch(path, data, window, colours):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     axis.axhspan(*window, color="0.9", zorder=0, label=f"{window[0]:g} to {window[1]:g} kHz")
@@ -528,9 +598,9 @@ def draw_mismatch(path, data, window):
         untrimmed = [figures["bw_untrimmed_khz"] for figures in samples]
         trimmed = [figures["bw_khz"] for figures in samples]
         axis.vlines(places, np.minimum(untrimmed, trimmed), np.maximum(untrimmed, trimmed),
-                    color=COLOURS[corner], linewidth=0.6)
-        axis.plot(places, untrimmed, "o", markerfacecolor="none", color=COLOURS[corner])
-        axis.plot(places, trimmed, "o", color=COLOURS[corner])
+                    color=colours[corner], linewidth=0.6)
+        axis.plot(places, untrimmed, "o", markerfacecolor="none", color=colours[corner])
+        axis.plot(places, trimmed, "o", color=colours[corner])
         ticks.append(places.mean())
         labels.append(label)
         position += len(samples) + 2
@@ -540,15 +610,15 @@ def draw_mismatch(path, data, window):
     axis.set_xticklabels(labels, fontsize=8)
     axis.set_ylabel("-3 dB bandwidth (kHz)")
     axis.grid(True, axis="y", linewidth=0.3)
-    axis.legend(loc="upper right", fontsize=8)
+    axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=3, fontsize=8, frameon=False)
     save(figure, path)
     plt.close(figure)
 
 
 def draw(plots, data):
-    draw_response(plots["response"], data["response"])
-    draw_gain(plots["gain"], data["gain"])
-    draw_mismatch(plots["mismatch"], data["mismatch"], data["window"])
+    draw_response(plots["response"], data["response"], data["colours"])
+    draw_gain(plots["gain"], data["gain"], data["colours"])
+    draw_mismatch(plots["mismatch"], data["mismatch"], data["window"], data["colours"])
 
 
 # Markdown
@@ -556,6 +626,11 @@ def draw(plots, data):
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+
+
+def listed(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
 
 
 def span(values, decimals=1):
@@ -581,6 +656,8 @@ def markdown(inputs):
     biquad, core, trim, model = inputs["biquad"], inputs["core"], inputs["trim"], inputs["model"]
     rows, plots = inputs["rows"], inputs["plots"]
     by_name = {row["name"]: row for row in rows if row["config"] == inputs["config"]["name"]}
+    corners, typical, recorded_corners = inputs["corners"], inputs["typical"], inputs["recorded_corners"]
+    typical_vdd = next(corner["vdd"] for corner in inputs["config"]["corners"] if corner["name"] == typical)
     signoff = f"the sign-off run of {biquad['date']}"
     vdds = [corner["vdd"] for corner in inputs["config"]["corners"]]
     temps = [corner["temp"] for corner in inputs["config"]["corners"]]
@@ -616,8 +693,10 @@ def markdown(inputs):
             f"Every row is from {signoff}, except the core's own row, which is from the core's sign-off run of "
             f"{core['date']}. The source says whether a figure comes from the extracted core (the drawn amplifier "
             "core, extracted, with the switches, clock generator and capacitor arrays from their schematics), "
-            "from the schematic alone or from the model. A stretch row is printed and gates nothing.", ""]
-    out += table(["Row", "Limit", "Unit", "tt", "slow", "fast", "Source", "Status"],
+            "from the schematic alone or from the model. A stretch row is printed and gates nothing. A row with a "
+            "statistic over mismatch samples shows, at each of its corners, the figure that its limit judges: the "
+            "mean less three sigma against a lower limit, the mean plus three sigma against an upper one.", ""]
+    out += table(["Row", "Limit", "Unit", *corners, "Source", "Status"],
                  [[row["about"], row["limit"], row["unit"], *row["cells"].values(), row["source"],
                    row["status"]] for row in rows])
     reasons = [row for row in rows if row["reason_corners"]]
@@ -631,7 +710,7 @@ def markdown(inputs):
 
     # response
     out += ["", "## Frequency response", "",
-            f"![Trimmed response at tt, slow and fast against the model]({plots['response'].name})", "",
+            f"![Trimmed response at {listed(corners)} against the model]({plots['response'].name})", "",
             f"The plot shows the response of the trim bench's trimmed run at each corner ({signoff}, "
             "transistors) as solid lines, and the model's response at the same code from the model bench's corner "
             "file as dashed lines. The table compares their figures.", ""]
@@ -639,7 +718,7 @@ def markdown(inputs):
                   "Bandwidth, model (kHz)", "Peak gain, transistors (dB)", "Peak gain, model (dB)"],
                  [[corner, trim[corner]["code"], f"{trim[corner]['f0_khz']:.1f}", f"{model[corner]['f0'] / 1e3:.1f}",
                    f"{trim[corner]['bw_khz']:.1f}", f"{model[corner]['bw'] / 1e3:.1f}",
-                   f"{trim[corner]['peak_gain_db']:.2f}", f"{model[corner]['peak_db']:.2f}"] for corner in CORNERS])
+                   f"{trim[corner]['peak_gain_db']:.2f}", f"{model[corner]['peak_db']:.2f}"] for corner in corners])
 
     # trim
     out += ["", "## Trim", "",
@@ -650,8 +729,8 @@ def markdown(inputs):
             f"sample, so the bandwidth rows judge the procedure that ships. At the corners ({signoff}) it gave:", ""]
     out += table(["Corner", f"Bandwidth at code {default} (kHz)", "Code", "Bandwidth after trim (kHz)"],
                  [[corner, f"{trim[corner]['bw_untrimmed_khz']:.1f}", trim[corner]["code"],
-                   f"{trim[corner]['bw_khz']:.1f}"] for corner in CORNERS])
-    out += ["", f"![G against the trim code at tt, slow and fast]({plots['gain'].name})", "",
+                   f"{trim[corner]['bw_khz']:.1f}"] for corner in corners])
+    out += ["", f"![G against the trim code at {listed(corners)}]({plots['gain'].name})", "",
             "The plot shows G at the end of phase 1 against the code, from the model bench's corner files "
             f"({signoff}). The open squares mark the code chosen at each corner, and the grey line the default "
             "code."]
@@ -659,22 +738,22 @@ def markdown(inputs):
     # mismatch
     recorded = inputs["mismatch"]
     window = by_name["bandwidth_mismatch"]
-    spread = by_name["bandwidth_untrimmed_spread"]["cells"]["tt"]
+    spread = by_name["bandwidth_untrimmed_spread"]["cells"][typical]
     out += ["", "## Mismatch", "",
-            f"The specification judges the trimmed bandwidth of every mismatch sample at tt "
-            f"({window['limit']} {window['unit']}). The samples at tt are from {signoff}. Those at slow and fast "
-            "are from a run outside CI, whose table notes: "
-            f"\"{recorded['note']}\" The untrimmed bandwidth at tt spreads by {spread} % (sigma over mean). At tt "
-            "the sign-off judges only the bandwidth over mismatch, and the recorded table marks every row of the "
-            "trim bench that a sample misses.", ""]
+            f"The specification judges the trimmed bandwidth of every mismatch sample at {typical} "
+            f"({window['limit']} {window['unit']}). The samples at {typical} are from {signoff}. Those at "
+            f"{listed(recorded_corners)} are from a run outside CI, whose table notes: "
+            f"\"{recorded['note']}\" The untrimmed bandwidth at {typical} spreads by {spread} % (sigma over mean). "
+            f"At {typical} the sign-off judges only the bandwidth over mismatch, and the recorded table marks every "
+            "row of the trim bench that a sample misses.", ""]
     summary = []
-    for corner, label in (("tt", signoff), ("slow", "recorded run"), ("fast", "recorded run")):
+    for corner, label in [(typical, signoff)] + [(corner, "recorded run") for corner in recorded_corners]:
         chosen = [(sample, figures, misses) for name, sample, figures, misses in inputs["samples"]
                   if name == corner and sample != "nominal"]
         if not chosen:
             raise InputError(f"{recorded['path']}: no mismatch sample at {corner}")
         missed = [f"sample {sample}: {', '.join(misses)}" for sample, _, misses in chosen if misses]
-        if corner == "tt" and window["status"].startswith("missed"):
+        if corner == typical and window["status"].startswith("missed"):
             missed.append(window["name"])
         summary.append([corner, len(chosen), span([figures["bw_untrimmed_khz"] for _, figures, _ in chosen]),
                         span([figures["code"] for _, figures, _ in chosen], 0),
@@ -698,11 +777,12 @@ def markdown(inputs):
     # power
     power = by_name["power"]
     out += ["", "## Power", "",
-            f"The whole filter, clock generator included, draws {power['cells']['tt']} {power['unit']} at tt and "
-            f"1.2 V ({signoff}, {power['source']}, limit {power['limit']} {power['unit']}). The core alone draws "
-            "this supply current with the 10 uA bench current (linearity bench of the same run):", ""]
+            f"The whole filter, clock generator included, draws {power['cells'][typical]} {power['unit']} at "
+            f"{typical} and {typical_vdd:g} V ({signoff}, {power['source']}, limit {power['limit']} {power['unit']}). "
+            "The core alone draws this supply current with the 10 uA bench current (linearity bench of the same "
+            "run):", ""]
     out += table(["Corner", "Core supply current (uA)"],
-                 [[corner, f"{inputs['supply'][corner]:.0f}"] for corner in CORNERS])
+                 [[corner, f"{inputs['supply'][corner]:.0f}"] for corner in corners])
 
     # noise and distortion
     hd3, noise = by_name["hd3"], by_name["output_noise"]
@@ -711,7 +791,7 @@ def markdown(inputs):
             f"({signoff}). They are stretch rows, so they gate nothing. The noise is an estimate, because ngspice "
             "has no periodic noise analysis and its devices are silent in transient. The model adds the kT/C noise "
             "of each switched branch to the amplifier's output noise from a .noise analysis.", ""]
-    out += table(["Figure", "Limit", "tt", "slow", "fast", "Status"],
+    out += table(["Figure", "Limit", *corners, "Status"],
                  [[f"Third harmonic at 1 MHz, 200 mV pp differential input ({hd3['unit']})", hd3["limit"],
                    *hd3["cells"].values(), hd3["status"]],
                   [f"Integrated in-band output noise, estimate ({noise['unit']})", noise["limit"],
@@ -743,13 +823,18 @@ def gather(options, model):
     biquad, core = run_report(options.run), run_report(options.core_run)
     pending_rows, items = read_pending(options.pending, config["name"])
     core_pending, _ = read_pending(options.pending, core_config["name"])
+    corners, typical = corner_names(config), typical_corner(config)
+    if len(corners) > len(COLOURS):
+        raise InputError(f"{config['path']} has {len(corners)} corners, and the plots have colours for "
+                         f"{len(COLOURS)}")
+    print(f"datasheet: corners {', '.join(corners)} from {config['path']}", flush=True)
 
     # read the specification rows of the filter, then the core's own
     rows = []
     for chosen, run, open_rows in ((config, options.run, pending_rows), (core_config, options.core_run, core_pending)):
         values, statuses = read_values(run), read_statuses(run)
         for row in chosen["rows"]:
-            rows.append(spec_row(row, values, statuses, open_rows, run, chosen))
+            rows.append(spec_row(row, values, statuses, open_rows, run, chosen, corners))
     for row in rows[len(config["rows"]):]:
         row["about"] += " (core sign-off)"
     for name in ("bandwidth_mismatch", "bandwidth_untrimmed_spread", "power", "hd3", "output_noise"):
@@ -757,42 +842,48 @@ def gather(options, model):
 
     # read the trim runs, the model and the responses
     print("datasheet: reading the trim and model runs", flush=True)
-    trim = {corner: trim_run(options.run, corner) for corner in CORNERS}
-    corners = model_corners(options.run, model)
+    trim = {corner: trim_run(options.run, corner) for corner in corners}
+    loaded = model_corners(options.run, model, corners)
     modelled, response, gains = {}, {}, {}
-    for corner in CORNERS:
+    for corner in corners:
         code, source = trim[corner]["code"], options.run / "spec" / "model" / corner / "corner.json"
-        modelled[corner] = model_figures(model, corners[corner], code, source)
+        modelled[corner] = model_figures(model, loaded[corner], code, source)
         response[corner] = (code, measured_response(trim[corner]["response"]),
-                            model_response(model, corners[corner], code, source))
-        gains[corner] = ([float(gain) for gain in corners[corner].gain_by_code], code)
+                            model_response(model, loaded[corner], code, source))
+        gains[corner] = ([float(gain) for gain in loaded[corner].gain_by_code], code)
 
     # read the mismatch samples, the crossings and the supply currents
     print(f"datasheet: reading {options.mismatch} and {options.crossings}", flush=True)
     recorded = read_mismatch(options.mismatch)
+    recorded_corners = mismatch_corners(recorded, config, typical)
+    print(f"datasheet: recorded mismatch samples at {', '.join(recorded_corners)}", flush=True)
     count = find_row(config, "bandwidth_mismatch")["samples"]
-    samples = [(corner, sample, figures, []) for corner, sample, figures in tt_samples(options.run, count)]
-    samples += [sample for sample in recorded["samples"] if sample[0] in ("slow", "fast")]
+    samples = [(corner, sample, figures, [])
+               for corner, sample, figures in signoff_samples(options.run, typical, count)]
+    samples += recorded["samples"]
     supply = {corner: printed(options.run / "spec" / "linearity" / corner / "run.log", ("supply_ua",))["supply_ua"]
-              for corner in CORNERS}
+              for corner in corners}
     diagram, ports = readme_parts(options.readme)
     if not options.layout_picture.is_file():
         raise InputError(f"{options.layout_picture} is missing (written by layout/plot.py)")
 
     plots = {name: options.output.parent / file for name, file in PLOTS.items()}
     window = find_row(config, "bandwidth_mismatch")
-    signoff_label = f"tt, sign-off {biquad['date']}"
+    signoff_label = f"{typical}\nsign-off {biquad['date']}"
     return {
         "config": config, "core_config": core_config, "biquad": biquad, "core": core, "rows": rows,
+        "corners": corners, "typical": typical, "recorded_corners": recorded_corners,
         "items": items, "trim": trim, "model": modelled, "mismatch": recorded, "samples": samples,
         "crossings": read_crossings(options.crossings), "supply": supply, "diagram": diagram, "ports": ports,
         "area": core_size(options.gds, options.klayout_python, options.core_size), "plots": plots,
         "layout_picture": os.path.relpath(options.layout_picture, options.output.parent),
         "drawing": {
             "response": response, "gain": gains, "window": (window["min"], window["max"]),
-            "mismatch": {corner: (signoff_label if corner == "tt" else f"{corner}, recorded",
+            "colours": dict(zip(corners, COLOURS)),
+            "mismatch": {corner: (signoff_label if corner == typical else f"{corner}\nrecorded",
                                   [figures for name, sample, figures, _ in samples
-                                   if name == corner and sample != "nominal"]) for corner in CORNERS},
+                                   if name == corner and sample != "nominal"])
+                         for corner in [typical] + recorded_corners},
         },
     }
 

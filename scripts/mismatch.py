@@ -147,7 +147,7 @@ def table(runs, limits, run, samples):
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="signoff sim folder of the trim bench")
-    parser.add_argument("--corners", default="slow,fast")
+    parser.add_argument("--corners", default="slow,fast,slow_hot,fast_low")
     parser.add_argument("--samples", type=int, default=8)
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "mismatch" / "table.md")

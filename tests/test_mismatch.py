@@ -134,3 +134,16 @@ def test_failed_run_fails_from_the_command_line(tmp_path):
     assert result.returncode != 0
     assert "no figure" in result.stderr
     assert not output.exists()
+
+
+def test_default_corners_need_every_corner(tmp_path):
+    print("no --corners: the four extreme corners, of which the case holds only slow and fast")
+    output = tmp_path / "table.md"
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "mismatch.py"), str(CASE), "--samples", "2",
+                             "--output", str(output)], capture_output=True, text=True)
+    print(result.stdout.strip())
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert "reading 4 corners of 2 samples" in result.stdout
+    assert "trim/slow_hot/command.log is missing" in result.stderr
+    assert not output.exists()

@@ -29,6 +29,26 @@ cap = "bcs"
 hbt = "bcs"
 params = { vcm = 0.25 }
 
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = { vcm = 0.25 }
+
+[[corner]]
+name = "fast_low"
+process = "ff"
+vdd = 1.08
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = { vcm = 0.25 }
+
 [[spec]]
 name = "bandwidth"
 figure = "trim.bw_khz"

@@ -1,6 +1,33 @@
-# Datasheet case: the core's own row
+# Datasheet case: the corners of the core run and its own row
 kind = "analog"
 kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = { vcm = 0.25 }
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.08
+temp = -20
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = { vcm = 0.25 }
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 1.32
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = { vcm = 0.25 }
 
 [[spec]]
 name = "gain_linearity"
