@@ -11,7 +11,7 @@ PYLIB := build/pylib
 LAYOUT := build/layout/core.gds
 SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim
 RESPONSE_PLOT := build/response/response_tt.png
-MISMATCH_CORNERS ?= slow,fast
+MISMATCH_CORNERS ?= slow,fast,slow_hot,fast_low
 MISMATCH_SAMPLES ?= 8
 
 .PHONY: all setup build tables caps layout extract gains trim-map corner test response sim mismatch crossings datasheet signoff check clean
@@ -35,6 +35,7 @@ tables: setup
 
 caps: setup
 	$(PYTHON) scripts/caps.py
+	$(PYTHON) scripts/ideal_corner.py
 
 # gdstk for the layout script, beside the kit's KLayout Python (which has numpy)
 $(PYLIB)/gdstk:

@@ -19,21 +19,21 @@ vby bias_y 0 0.2
 xs1p_in  s1p_in  s1p_cr1  p1 p1b body 0 tgate wn=1u   wp=0.5u
 xs1p_crf s1p_out s1p_crf  p1 p1b body 0 tgate wn=2u   wp=40u
 xs1p_y   s1p_y   s1p_cr2  p1 p1b body 0 tgate wn=1u wp=0.5u
-xs1p_ld  s1p_out s1p_load p1 p1b body 0 tgate wn=0.5u wp=2u
+xs1p_ld  s1p_out s1p_load p1 p1b body 0 tgate wn=0.5u wp=5u
 xs1n_in  s1n_in  s1n_cr1  p1 p1b body 0 tgate wn=1u   wp=0.5u
 xs1n_crf s1n_out s1n_crf  p1 p1b body 0 tgate wn=2u   wp=40u
 xs1n_y   s1n_y   s1n_cr2  p1 p1b body 0 tgate wn=1u wp=0.5u
-xs1n_ld  s1n_out s1n_load p1 p1b body 0 tgate wn=0.5u wp=2u
+xs1n_ld  s1n_out s1n_load p1 p1b body 0 tgate wn=0.5u wp=5u
 
 * phase 2 switches, both sides: CR1 X, CRf X, CR2 VCMI, load far
-xs2p_x   s2p_x    s1p_cr1  p2 p2b body 0 tgate wn=0.5u wp=4u
+xs2p_x   s2p_x    s1p_cr1  p2 p2b body 0 tgate wn=0.5u wp=6u
 xs2p_crf s2p_x    s1p_crf  p2 p2b body 0 tgate wn=2u   wp=40u
 xs2p_vc  s2p_vcmi s1p_cr2  p2 p2b body 0 tgate wn=1u wp=0.5u
-xs2p_ld  s2p_far  s1p_load p2 p2b body 0 tgate wn=0.5u wp=2u
-xs2n_x   s2n_x    s1n_cr1  p2 p2b body 0 tgate wn=0.5u wp=4u
+xs2p_ld  s2p_far  s1p_load p2 p2b body 0 tgate wn=0.5u wp=3u
+xs2n_x   s2n_x    s1n_cr1  p2 p2b body 0 tgate wn=0.5u wp=6u
 xs2n_crf s2n_x    s1n_crf  p2 p2b body 0 tgate wn=2u   wp=40u
 xs2n_vc  s2n_vcmi s1n_cr2  p2 p2b body 0 tgate wn=1u wp=0.5u
-xs2n_ld  s2n_far  s1n_load p2 p2b body 0 tgate wn=0.5u wp=2u
+xs2n_ld  s2n_far  s1n_load p2 p2b body 0 tgate wn=0.5u wp=3u
 
 * node capacitors, each held at its common mode through 100 kOhm
 cs1p_in   s1p_in   0 1p

@@ -62,10 +62,10 @@ VIN vin 0 {vcm}
 RINP vin inrp 1k
 RINN vin inrn 1k
 XS1P inrp r1p p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS2P r1p xp p2 p2b vdd 0 tgate wn=0.5u wp=4u
+XS2P r1p xp p2 p2b vdd 0 tgate wn=0.5u wp=6u
 XCR1P r1p 0 cap_cr1
 XS1N inrn r1n p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS2N r1n xn p2 p2b vdd 0 tgate wn=0.5u wp=4u
+XS2N r1n xn p2 p2b vdd 0 tgate wn=0.5u wp=6u
 XCR1N r1n 0 cap_cr1
 
 * next stage as the load, clocked from the bench as in the filter's fixture

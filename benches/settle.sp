@@ -2,10 +2,13 @@ Amplifier settling into the filter load
 
 * The step reaches the input as phase 1 starts, when CRf returns from X holding the
 * opposite differential voltage and the CR2 and load branches toggle as in the filter.
-* The end of the phase is taken where P1 starts to fall, before the switch edge kicks
-* the output. A second run holds the clock high from the middle of that phase, so CRf
-* stays on the output and the output reaches the value that the end of the phase is
-* judged against. The three runs repeat at the default code and at the codes that
+* The end of the phase is taken where P1 falls through 95 % of VDD. A second run holds
+* the clock high from the middle of that phase, so CRf stays on the output and the
+* output reaches the value that the end of the phase is judged against. Both runs are
+* the same until the clock falls, so the output at the end of the phase is read from
+* the held run. In the normal run the switches' signal-dependent channel charge
+* already moves the output before P1 reaches 95 %, and the filter model carries that
+* charge on its own. The three runs repeat at the default code and at the codes that
 * switch on the long trim devices, which still settle where the phase ends.
 
 .include ../cells/caps.spice
@@ -75,11 +78,11 @@ XS4N rfn xn p2 p2b vdd 0 tgate wn=2u wp=40u
 XCRFN rfn 0 cap_crf
 
 * load branches, a copy of the next stage input branch
-XL1P outp lp p1 p1b vdd 0 tgate wn=0.5u wp=2u
-XL2P lp xp p2 p2b vdd 0 tgate wn=0.5u wp=2u
+XL1P outp lp p1 p1b vdd 0 tgate wn=0.5u wp=5u
+XL2P lp xp p2 p2b vdd 0 tgate wn=0.5u wp=3u
 XCLP lp 0 cap_cr1
-XL1N outn ln p1 p1b vdd 0 tgate wn=0.5u wp=2u
-XL2N ln xn p2 p2b vdd 0 tgate wn=0.5u wp=2u
+XL1N outn ln p1 p1b vdd 0 tgate wn=0.5u wp=5u
+XL2N ln xn p2 p2b vdd 0 tgate wn=0.5u wp=3u
 XCLN ln 0 cap_cr1
 
 * output wiring, estimate
@@ -164,10 +167,10 @@ foreach c $settle_codes
     continue
   end
   let vbefore = 1e30
-  let vend = 1e30
+  let vedge = 1e30
   meas tran vbefore find od at=$tedge_run
-  meas tran vend find od at=$&tend
-  if vbefore > 1e29 or vend > 1e29
+  meas tran vedge find od at=$&tend
+  if vbefore > 1e29 or vedge > 1e29
     echo "settle: no output before the step or at the end of the phase at code $c"
     set failed = 1
     continue
@@ -178,7 +181,8 @@ foreach c $settle_codes
     echo "phase_start_ns = $&startns"
     echo "phase_end_ns = $&endns"
   end
-  set vend_run = "$&vend"
+  set tend_run = "$&tend"
+  set vedge_run = "$&vedge"
   set vbefore_run = "$&vbefore"
 
   * clock held high, CRf stays on the output
@@ -189,16 +193,20 @@ foreach c $settle_codes
   tran 5p 90n
   let od = v(outp) - v(outn)
   let vfinal = 1e30
+  let vend = 1e30
   meas tran vfinal find od at=85n
-  if vfinal > 1e29
-    echo "settle: no final output at code $c"
+  meas tran vend find od at=$tend_run
+  if vfinal > 1e29 or vend > 1e29
+    echo "settle: no final output or no output at the end of the phase at code $c"
     set failed = 1
     continue
   end
   let stepmv = 1e3*(vfinal - $vbefore_run)
-  let err = 100*abs($vend_run - vfinal)/abs(vfinal - $vbefore_run)
+  let err = 100*abs(vend - vfinal)/abs(vfinal - $vbefore_run)
+  let edge = 100*abs($vedge_run - vfinal)/abs(vfinal - $vbefore_run)
   echo "output_step_code$c$mv = $&stepmv"
   echo "error_code$c$pct = $&err"
+  echo "edge_error_code$c$pct = $&edge"
   if err > $worst
     set worst = "$&err"
   end

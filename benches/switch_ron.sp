@@ -6,13 +6,13 @@
 *
 *   switch            wn    wp    conducts
 *   CR1 input side    1.0   0.5   NMOS, 1 kOhm of source in series
-*   CR1 X side        0.5   4.0   PMOS
+*   CR1 X side        0.5   6.0   PMOS, 3 fingers
 *   CRf X side        2.0   40    PMOS, 9 fingers
 *   CRf output side   2.0   40    PMOS, 9 fingers
 *   CR2 Y side        1.0   0.5   NMOS
 *   CR2 VCMI side     1.0   0.5   NMOS
-*   load output side  0.5   2.0   PMOS
-*   load far side     0.5   2.0   PMOS, as the CR1 X side
+*   load output side  0.5   5.0   PMOS, 3 fingers
+*   load far side     0.5   3.0   PMOS
 
 .include ../cells/caps.spice
 .include default_code.spice
@@ -41,13 +41,13 @@ XCR2 cr2 0 cap_cr2
 
 * switches, closed from the rails
 xin   sw_in   sw_in_f   vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xx    sw_x    sw_x_f    vdd 0 vdd 0 tgate wn=0.5u wp=4u
+xx    sw_x    sw_x_f    vdd 0 vdd 0 tgate wn=0.5u wp=6u
 xcrfx sw_crfx sw_crfx_f vdd 0 vdd 0 tgate wn=2u   wp=40u
 xcrfo sw_out  sw_out_f  vdd 0 vdd 0 tgate wn=2u   wp=40u
 xy    sw_y    sw_y_f    vdd 0 vdd 0 tgate wn=1u   wp=0.5u
 xvcmi sw_vcmi sw_vcmi_f vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xload sw_load sw_load_f vdd 0 vdd 0 tgate wn=0.5u wp=2u
-xfar  sw_far  sw_far_f  vdd 0 vdd 0 tgate wn=0.5u wp=2u
+xload sw_load sw_load_f vdd 0 vdd 0 tgate wn=0.5u wp=5u
+xfar  sw_far  sw_far_f  vdd 0 vdd 0 tgate wn=0.5u wp=3u
 
 * node sources, swept over each window, and 1 mV probes
 vin   sw_in   0 0

@@ -45,17 +45,19 @@ XDF SP VBD SN DW sg13_lv_pmos w=6.30u l=1u ng=2
 + as=2.142p ad=1.197p ps=13.96u pd=7.06u
 
 * trim degeneration, gates at VSS when on
-* Binary widths, trimmed so that the step from code 7 to 8 matches its neighbours. The
-* two large devices use L=2u because a longer channel left a slow distributed-RC tail
-* in the settling.
-XD0 SP G0 SN DW sg13_lv_pmos w=0.29u l=4u ng=1
-+ as=0.0986p ad=0.0986p ps=1.26u pd=1.26u
-XD1 SP G1 SN DW sg13_lv_pmos w=0.58u l=4u ng=2
-+ as=0.1972p ad=0.1102p ps=2.52u pd=1.34u
-XD2 SP G2 SN DW sg13_lv_pmos w=0.58u l=2u ng=2
-+ as=0.1972p ad=0.1102p ps=2.52u pd=1.34u
-XD3 SP G3 SN DW sg13_lv_pmos w=1.30u l=2u ng=2
-+ as=0.442p ad=0.247p ps=3.96u pd=2.06u
+* Binary widths, the largest widened so that the step from code 7 to 8 matches its
+* neighbours. The span covers the spread of G over the corners and three sigma of its
+* mismatch with steps of at most 0.7 %. XD2 and XD3 use L=2u because a longer channel
+* left a slow distributed-RC tail in the settling, and XD0 and XD1 need L=4u to stay
+* above the minimum width.
+XD0 SP G0 SN DW sg13_lv_pmos w=0.32u l=4u ng=1
++ as=0.1088p ad=0.1088p ps=1.32u pd=1.32u
+XD1 SP G1 SN DW sg13_lv_pmos w=0.66u l=4u ng=2
++ as=0.2244p ad=0.1254p ps=2.68u pd=1.42u
+XD2 SP G2 SN DW sg13_lv_pmos w=0.66u l=2u ng=2
++ as=0.2244p ad=0.1254p ps=2.68u pd=1.42u
+XD3 SP G3 SN DW sg13_lv_pmos w=1.46u l=2u ng=2
++ as=0.4964p ad=0.2774p ps=4.28u pd=2.22u
 
 * trim inverters, minimum size
 XI0P G0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -6,21 +6,23 @@
 XNI IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* PMOS reference
-* 5 % narrower than XNI because its drain sits higher
-XNP VBP IBIAS VSS VSS sg13_lv_nmos w=7.62u l=4u ng=2
-+ as=2.591p ad=1.448p ps=16.6u pd=8.38u
-* unit of the tail, replica and cascode-bias sources: 5u/0.5u, three of them on the reference
-XPB VBP VBP VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3
-+ as=3.6p ad=3.6p ps=21.44u pd=21.44u
-* follower source reference, 20 uA into three units, twice the density of XPB
+* PMOS reference, 19 uA
+* Twice XNI, 5 % narrower because its drain sits higher. The reference currents are
+* doubled so that XPB and XPS are six units each, which cut the sigma of G by about a
+* tenth, most of it their own mismatch against the tail and follower sources.
+XNP VBP IBIAS VSS VSS sg13_lv_nmos w=15.24u l=4u ng=4
++ as=5.182p ad=2.896p ps=33.2u pd=16.76u
+* unit of the tail, replica and cascode-bias sources: 5u/0.5u, six of them on the reference
+XPB VBP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6
++ as=7.2p ad=7.2p ps=42.88u pd=42.88u
+* follower source reference, 38 uA into six units, twice the density of XPB
 * XNS is twice XNP, 0.3 % narrower to set G at code 4 at tt. The follower current has a
 * mirror of its own, so XNI, XNP and XNS are L = 4 um and large: at L = 1 um their
 * mismatch gave G a sigma of 1.6 %.
-XNS VBS IBIAS VSS VSS sg13_lv_nmos w=15.2u l=4u ng=4
-+ as=4.028p ad=2.888p ps=24.92u pd=16.72u
-XPS VBS VBS VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3
-+ as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XNS VBS IBIAS VSS VSS sg13_lv_nmos w=30.4u l=4u ng=8
++ as=8.056p ad=5.776p ps=49.84u pd=33.44u
+XPS VBS VBS VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6
++ as=7.2p ad=7.2p ps=42.88u pd=42.88u
 
 * VBD replica
 * T copies the pair source. The loop sets VBD so that XRR, a copy of XDF, drops the

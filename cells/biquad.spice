@@ -10,10 +10,10 @@ XCLK VDD VSS CLK P1 P1B P2 P2B clkgen
 
 * input branch CR1, samples the input in phase 1
 XS1P INP R1P P1 P1B VDD VSS tgate wn=1u wp=0.5u
-XS2P R1P XP P2 P2B VDD VSS tgate wn=0.5u wp=4u
+XS2P R1P XP P2 P2B VDD VSS tgate wn=0.5u wp=6u
 XCR1P R1P VSS cap_cr1
 XS1N INN R1N P1 P1B VDD VSS tgate wn=1u wp=0.5u
-XS2N R1N XN P2 P2B VDD VSS tgate wn=0.5u wp=4u
+XS2N R1N XN P2 P2B VDD VSS tgate wn=0.5u wp=6u
 XCR1N R1N VSS cap_cr1
 
 * feedback branch CRf, on the output in phase 1 and on X in phase 2

@@ -45,7 +45,7 @@ def test_table_is_ordered():
 
 
 BEYOND_REACH = pytest.mark.xfail(
-    strict=True, reason="listed miss: G 4 % above typical lies beyond the 2.3 % of downward reach "
+    strict=True, reason="listed miss: G 4 % above typical lies beyond the 2.5 % of downward reach "
     "from the default code, which sits low because every spread of G seen is a fall")
 
 
