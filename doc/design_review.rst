@@ -235,3 +235,50 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - ``agreement`` bench at tt: 0.21 % (rows ``model_bandwidth`` and
        ``model_map_bandwidth``); budget in ``doc/amplifier.md``; the steps
        that led there in ``doc/design-notes.md``.
+   * - A single trim-reach figure could not be computed honestly, and counted
+       mismatch as scaling G equally at every code (finding 20).
+     - serious
+     - Each sample's own downward and upward margin, G*/G(0) - 1 and
+       1 - G*/G(15), from a short model bench, with G* solved in the model
+       for 500 kHz. The reference mirrors were doubled (sigma of the margin
+       0.93 % to 0.82 %, 16 samples at tt, schematic) and the trim devices
+       widened by 12 %.
+     - ``margin`` bench, rows ``trim_margin_down`` and ``trim_margin_up``
+       (16 samples, 3 sigma, at tt, fast and slow_hot) and the nominal rows at
+       every corner. Both 3-sigma rows still miss by a fraction of a percent
+       and are listed.
+   * - Settling was judged at code 4 only (finding 21).
+     - serious
+     - The settle bench runs the default code from the published map and
+       codes 1, 3, 7 and 15, and prints the worst. Every deck takes the
+       default code from ``benches/default_code.spice``, which the map's
+       generator writes.
+     - Row ``settling`` at the five corners; ``make crossings``.
+   * - A moved operating point is checked against fixed node windows
+       (finding 22).
+     - serious
+     - The switch bench and the settle bench take the output common mode and
+       VCMI from the core's operating point and X from the charge shared by
+       CR1 and CRf, at every corner. Every switch has a row on its branch time
+       constant (at most 500 ps). The CR1 switch onto X has a 6 um PMOS and
+       the benches' next stage 5 um and 3 um.
+     - Rows ``cr1_input_switch_tau`` to ``load_far_switch_tau`` and
+       ``crf_switch_ron``; the trim bench at slow and slow_hot.
+   * - The settle bench held X at 0.8 V, 0.15 V above the filter's X at
+       fast_low, and CRf brought a common-mode step to the output that the
+       filter never sees. This was the settling miss at 1.08 V, found while
+       closing finding 22.
+     - serious
+     - X from the core's operating point. The end of the phase is read on the
+       run whose clock is held high, so the switches' channel charge, which
+       the model carries, is not counted as settling; the normal run's
+       figure is printed as well.
+     - Row ``settling`` (0.1 %) at five corners and five codes.
+   * - The impulse of the response bench drives INP to 0.40 V, beyond the
+       specified swing, where the CR1 input switch nearly turns off at slow,
+       and the peak gain reads 0.7 dB high there. Found while splitting the
+       peak-gain error at slow.
+     - minor
+     - Not fixed. Recorded with its analysis; a 4 um input NMOS or an impulse
+       within the specified swing removes it.
+     - Design notes, fifth cut; ``signoff/pending``.

@@ -22,7 +22,7 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py`. The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
+The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py`. The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
 
 | Row | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
@@ -84,19 +84,18 @@ The `margin` bench tells how much reach a part has left. From the same block sim
 
 You need ngspice, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python (`PYTHON_EXE`, with the `klayout` module), Magic, netgen, Python 3 and the sign-off command `signoff`. `signoff` is installed on the project's machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-On a fresh machine, these commands do all the set-up that they need (a Python environment with numpy and pytest under `build/venv`, and gdstk under `build/pylib`):
+On a fresh machine, these two commands do all the set-up that they need (a Python environment with numpy and pytest under `build/venv`, gdstk under `build/pylib`, and the core's layout, extraction and merged netlist):
 
 ```
-make extract     # the core layout, its extraction and the merged netlist
 make response    # the filter at typical, untrimmed and trimmed, with its figures and gain plot
 make check       # generated files, tests, then signoff run on every configuration
 ```
 
 `make response` draws the gain of the response that the trim bench judged, trimmed or at the default code, in `build/response/response_tt.png`.
 
-`make mismatch` runs the trim bench with eight samples at slow and at fast and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at tt, copies its corner file to `model/corner_tt.json` and rebuilds the trim map from it, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
+`make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at tt, copies its corner file to `model/corner_tt.json` and rebuilds the trim map from it, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
 
-`make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make caps` the capacitor arrays from the model, and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
+`make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make extract` the core's layout, extraction and merged netlist, `make caps` the capacitor arrays from the model (and the ideal corner file of the model tests), and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
 ## Layout of the repository
 

@@ -6,9 +6,9 @@ The amplifier is the fully differential voltage combiner of the reference paper 
 
 The degeneration is one fixed device (XDF, gate on VBD) and four binary trim devices (XD0 to XD3). A static inverter per trim pin pulls the gate of its device to VSS when the pin is high, so G rises with the code. TRIM3 is the most significant bit and the filter starts at code 4. The wells of the degeneration devices sit on T, the bias node that copies the pair source, so they do not move with the signal.
 
-The bias mirrors the bench current into VBP, the gate of the tail, replica and cascode-bias sources, all built from one 5u/0.5u unit at about 3.3 uA, and, through a second mirror of the bench current, into VBS, the gate of the follower sources, whose units of the same size run at twice that current so that they put half the capacitance on the outputs. The bench-current mirror is L = 4 um and large, because the follower and tail currents no longer share one reference and its mismatch reaches G. VBD comes from a replica loop. T copies the pair source, XRR (a copy of XDF) drops the difference of the gate-source voltages of XRA and XRB (four times wider) at 5 uA, and the loop sets VBD through the follower XLF from its high-impedance node Z. This ties the fixed degeneration conductance to a weak-inversion gm. The replica sinks take their current from the source unit (XRS into XND), so a mismatch of the bench mirror moves the replica and the tail currents together. VCN, the cascode gate, is one XCP gate-source voltage above the fold diode voltage, from two stacked diodes at the densities of XOP and XCP. VCMI is 0.42 of the difference between VDD and the gate-source voltage of a follower replica, decoupled by 1.45 pF.
+The bias mirrors the bench current into VBP, the gate of the tail, replica and cascode-bias sources, all built from one 5u/0.5u unit at about 3.3 uA, and, through a second mirror of the bench current, into VBS, the gate of the follower sources, whose units of the same size run at twice that current so that they put half the capacitance on the outputs. The bench-current mirror is L = 4 um and large, and the two PMOS references (XPB and XPS) are six units each at twice the bench current, because the follower and tail currents do not share one reference and the mismatch of each reference reaches G. VBD comes from a replica loop. T copies the pair source, XRR (a copy of XDF) drops the difference of the gate-source voltages of XRA and XRB (four times wider) at 5 uA, and the loop sets VBD through the follower XLF from its high-impedance node Z. This ties the fixed degeneration conductance to a weak-inversion gm. The replica sinks take their current from the source unit (XRS into XND), so a mismatch of the bench mirror moves the replica and the tail currents together. VCN, the cascode gate, is one XCP gate-source voltage above the fold diode voltage, from two stacked diodes at the densities of XOP and XCP. VCMI is 0.42 of the difference between VDD and the gate-source voltage of a follower replica, decoupled by 1.45 pF.
 
-The core is the amplifier and the bias together. It is the block that is drawn (`layout/core.py`, 18,006 um2) and that every filter bench simulates extracted.
+The core is the amplifier and the bias together. It is the block that is drawn (`layout/core.py`, 167.3 um by 127.0 um, 21,247 um2) and that every filter bench simulates extracted.
 
 | Port | Block | Use |
 |---|---|---|

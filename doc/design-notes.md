@@ -93,6 +93,52 @@ The transistor bandwidth itself moved by 0.12 % between a 200 ps and a 50 ps lar
 
 - In the first whole sign-off run, six of the eight mismatch samples at tt failed the impulse bench's own baseline check (0.29 mV to 0.55 mV of movement against a 9.4 mV response, 3 % allowed). A sample starts from the symmetric initial condition several millivolts away from its own output offset, and rings out over microseconds, and the initial condition of Y (0.2 V) was 0.15 V below VCMI. Y now starts at a supply-dependent estimate of VCMI, and the lead-in is 3.5 us instead of 2.5 us.
 
+## Fifth cut: the whole range and three sigma
+
+The lock added slow_hot (ss, 1.08 V, 85 C) and fast_low (ff, 1.08 V, 85 C) to the corners. Unless a line says otherwise, the figures below come from single-corner `signoff sim` runs on the extracted core, or from the development decks that copy their header and cells (same core, same models), on 2026-12-24.
+
+### Settling at 1.08 V
+
+On the fourth cut the `settle` bench gave 0.151 % at slow_hot and 0.132 % at fast_low at code 4, and 0.195 % at slow_hot at code 15 (limit 0.1 %). Three attempts on the amplifier came first, each with the bench as it was.
+
+- Attempt 1, the VBD loop. A 100 pF ideal capacitor on VBD took slow_hot from 0.151 % to 0.068 %, so the loop's response to the step was half of the error. A 2 pF capacitor gave 0.085 %, and four times the current in XS3 and XLF (15 uA more) gave the same as 2 pF without the area. With the wider CRf switch of attempt 2 the stiffer loop moved every corner by about +0.07 %, to 0.079 % at tt, 0.114 % at slow (code 1) and 0.111 % at fast_low (code 15), so it was dropped.
+- Attempt 2, the CRf switches. PMOS of 60 um and 80 um instead of 40 um took slow_hot at code 4 to 0.079 % and 0.085 %. With 80 um alone tt, slow and fast stayed under 0.03 %, but slow_hot reached 0.128 % and fast_low 0.147 % at code 15.
+- Analysis. Removing the extracted wiring capacitance of the outputs to the supplies (62 fF a side) took slow_hot to 0.108 %, and all of the outputs' wiring to 0.055 %. Codes 0 to 15 at slow_hot rose steadily from 0.024 % to 0.092 % with attempts 1 and 2 together, so no single trim device was to blame.
+- Attempt 3, the cause. The bench held X at 0.8 V at every corner, but X sits where CR1 from the input and CRf from the output share their charge, 0.745 V at tt and 0.652 V at fast_low. Each time CRf came back from X it brought a common-mode step of 0.06 V to 0.15 V to the output, which the filter never sees. With X taken from the core's operating point, the design of the fourth cut settled to 0.056 % or better at codes 1, 3, 4, 7 and 15 at all five corners. The bench now computes X from the core's output common mode and the branch capacitors measured at the corner, as the switch bench does.
+
+The settle bench reads the end of the phase where P1 falls through 95 % of VDD. With the 44 um CRf switches of the linearity attempt 2 below, the signal-dependent channel charge of the switches already moved the output by up to 0.1 % before that instant (0.051 % to 0.107 % over the corners and codes), while the settled trajectory was within 0.026 %. The bench now reads the output at that instant from the run whose clock is held high, which is identical to the normal run until the clock falls and has no switch edge. It still prints the value of the normal run as `edge_error_code<N>_pct`. The channel charge is carried by the model, which takes it from the switch edges.
+
+### Linearity at slow_hot
+
+The gain deviation at slow_hot is 2.002 % at code 0 (limit 2 %), a compression at the top of the swing where XSP has 0.183 V. Three attempts each closed it and broke another row, so it stays listed.
+
+- Attempt 1, VCMI at 0.41 of the span instead of 0.42. XSP keeps 0.189 V and the deviation is 1.72 %, but the CRf switches with their 40 um PMOS reach 726 Ohm at slow (row `crf_switch_ron`, limit 700 Ohm). At 0.40 the deviation is 1.49 %, with 786 Ohm and settling at slow_hot of 0.097 %.
+- Attempt 2, VCMI at 0.41 with 44 um CRf PMOS (661 Ohm at slow). The model's bandwidth at tt then lay 2.4 % under the transistors (row `model_map_bandwidth`, limit 1.5 %).
+- Attempt 3, VCMI at 0.415 with 40 um. The deviation is 1.86 % and the CRf switch about 699 Ohm at slow, with the model 1.93 % under the transistors.
+- Fewer follower sources (58 units instead of 60) moved the deviation by +1.1 % but took settling at slow_hot from 0.079 % to 0.237 % with the bench of that time, and were dropped.
+
+The divider stays at 0.42. A follower source whose saturation voltage falls when hot, or CRf switches whose channel charge the model follows more closely, would close the row.
+
+### Model agreement
+
+Attempts 2 and 3 above, and a clock generator with a stronger P1 driver and pass gate (for a 3 um input switch), each took the model's bandwidth at tt 1.9 % to 2.4 % under the transistors, while the transistors moved by 0.2 % to 2.4 %. With the stronger clock generator the agreement read 0.06 % at VCMI 0.41 and 2.12 % at 0.42, and with the fourth cut's clock generator 0.35 % at 0.42 (`agreement` bench at tt, one run each). Between those runs the share of S4's channel charge that the model leaves on X moved from 16.6 fF to 19.6 fF and G at the end of phase 1 by 0.06 %, which is about 2 % of bandwidth. The model's block simulations of the switch edges are the fragile part of the agreement, and the clock generator of the fourth cut is kept.
+
+### Switches on the filter's own operating point
+
+The switch bench now takes every node's centre from the core's operating point and prints each branch's time constant against the 0.5 ns that settles it to 0.01 % in a phase. On the fourth cut the CR1 switch onto X gave 580 ps at slow and the benches' next-stage switches 962 ps and 542 ps. The CR1 switch onto X has a 6 um PMOS (405 ps at slow), and the next-stage copy in the benches 5 um and 3 um PMOS (397 ps and 366 ps).
+
+### Mismatch of G
+
+The trim margins are judged on 16 samples at tt, fast and slow_hot. A breakdown with the kit's `mm_ok=0` on every device outside one group (margin bench, 16 samples at tt, schematic core) gave the sigma of the downward margin as 0.51 % from the bench-current mirrors and the two source references (XNI, XNP, XNS, XPB, XPS), 0.43 % from the followers, their sources, the fold mirrors and cascodes, 0.23 % from the VBD replica loop and 0.17 % from the pair, degeneration and tails, against 0.93 % in all. Twice the area in the fold mirror left the sigma at 0.93 %. Twice the reference currents, with XNP, XNS, XPB and XPS twice as wide, cut it to 0.82 % for 23 uA more supply current.
+
+### Trim span
+
+The margins need about three sigma (2.5 %) of reach each way, downward at tt and fast and upward at slow_hot, where G at code 15 lies 4 % below tt. The trim devices are 12 % wider (XD1 and XD2 at 0.66 um, whose half finger stays on the 5 nm grid), which widens the span from code 0 to code 15 from 8.6 % to 9.3 % at tt with steps of 0.46 % to 0.69 % (static gain). Scaling by 1.15 gave 9.7 % but steps up to 0.72 % at fast (schematic). A fixed device 3 % narrower moved the span downward, but lowered G at code 4 by 0.35 %, and the arrays grew by 9 % to keep the response (CRf 663 fF), which slowed the settling, so the fixed device is unchanged. Three sigma is still just out of reach at both ends (listed).
+
+### Peak gain after trim
+
+The model's split between tt and slow gave nothing near the transistors' +0.64 dB at slow (model +0.03 dB at the G that trims to 500 kHz, `scripts/peak_split.py`). The transistor impulse response at slow is a pure scale of the model's, 1.083 times at every sample with the same poles. The impulse of 300 mV differential puts INP at 0.40 V, beyond the specified input swing, where the CR1 input switch (1 um NMOS) is nearly off at slow, so the CR1 plate is still settling when phase 1 ends. At 30 mV and 100 mV the slow peak is -0.54 dB, and a 4 um NMOS removes the difference. At tt the amplitude makes no difference. The bench also reads the input at half of the P1 fall, after the input switch's edge has reached INP, which lowers the peak by about 0.1 dB. A 3 um input NMOS needed the stronger clock generator of the agreement runs above to keep P1's fall under 100 ps, and was dropped with it. The input switch stays at 1 um and the peak gain at slow and fast stays above the goal of 0.5 dB (listed).
+
 ## Crossings of the ranges
 
 `make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Its run on 2026-12-23 on the extracted core of the fourth cut, as committed, gave the figures below. The switch, clock and bias-loop rows were met at every crossing (bias start-up at most 1.43 us, at ss, 1.08 V, 85 C).
