@@ -271,8 +271,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - serious
      - X from the core's operating point. The end of the phase is read on the
        run whose clock is held high, so the switches' channel charge, which
-       the model carries, is not counted as settling; the normal run's
-       figure is printed as well.
+       the model carries, is not counted as settling. The normal run's
+       figure is printed as well and reaches 0.119 % at slow.
      - Row ``settling`` (0.1 %) at five corners and five codes.
    * - The impulse of the response bench drives INP to 0.40 V, beyond the
        specified swing, where the CR1 input switch nearly turns off at slow,

@@ -24,29 +24,30 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py`. The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
 
-| Row | Limit | tt | slow | fast | Source | Run |
-|---|---|---|---|---|---|---|
-| Centre frequency after trim | 980 to 1020 kHz | 1001.3 | 998.9 | 1002.7 | extracted core | S |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 492.3 | 509.2 | 496.7 | extracted core | S |
-| -3 dB bandwidth at code 4 (reported) | none | 492.3 | 531.3 | 496.7 | extracted core | S |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 499.8 to 512.3 | 490.2 to 513.6 | 493.3 to 521.6 | extracted core | S (tt), M (slow, fast) |
-| Peak gain after trim | -1 to 1 dB | 0.08 | 0.64 | 0.06 | extracted core | S |
-| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.05 | | | extracted core | S |
-| Amplifier settling error | at most 0.1 % | 0.039 | 0.054 | 0.020 | extracted core | S |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.86 | 1.45 | 0.81 | extracted core | S |
-| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.335 | | | extracted core | S |
-| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.21 | | | model against the extracted core | S |
-| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.6 | -93.0 | -79.3 | model | S |
-| In-band output noise (stretch, estimate) | at most 400 uVrms | 341 | 301 | 377 | model | S |
+| Row | Limit | tt | slow | fast | slow_hot | fast_low | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency after trim | 980 to 1020 kHz | 1001.3 | 999.8 | 1003.0 | 999.8 | 1002.4 | extracted core | S |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 497.3 | 514.9 | 500.5 | 514.2 | 521.1 | extracted core | S |
+| -3 dB bandwidth at code 4 (reported) | none | 497.3 | 538.8 | 500.5 | 619.8 | 588.4 | extracted core | S |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 493.4 to 516.0 | | | | | extracted core | S |
+| Peak gain after trim | -1 to 1 dB | 0.05 | 0.54 | 0.05 | -0.12 | -0.39 | extracted core | S |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.02 |  |  |  |  | extracted core | S |
+| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.013 | 0.035 | 0.008 | 0.031 | 0.005 | extracted core | S |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 | extracted core | S |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.373 |  |  |  |  | extracted core | S |
+| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.35 |  |  |  |  | model against the extracted core | S |
+| Downward trim margin, nominal | at least 0 % | 2.54 | 3.33 | 2.71 | 5.20 | 4.53 | model from block simulations of the extracted core | S |
+| Upward trim margin, nominal | at least 0 % | 6.31 | 5.03 | 6.49 | 2.20 | 3.44 | model from block simulations of the extracted core | S |
+| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.2 | -95.8 | -78.8 | -75.8 | -112.2 | model | S |
+| In-band output noise (stretch, estimate) | at most 400 uVrms | 343 | 302 | 380 | 352 | 368 | model | S |
+| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -0.22 (open) | | 0.29 | 2.62 | | model from block simulations of the extracted core | S |
+| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 4.08 | | 4.53 | 0.20 | | model from block simulations of the extracted core | S |
 
-The runs, both on 2026-12-23 on the committed design:
-
-- S: `make signoff` (`signoff run` on `signoff/biquad.toml` and `signoff/core.toml`), which ended `SIGNOFF PASS biquad` and `SIGNOFF PASS core`. The datasheet is generated from it.
-- M: `make mismatch`, the trim bench with eight samples at slow and at fast, table in `doc/mismatch.md`.
+The run S is the sign-off inside `.ci/run` (`make check`, which runs `signoff run` on `signoff/biquad.toml` and `signoff/core.toml`) on a fresh clone of main on 2026-12-24, on the design as committed. It ended `SIGNOFF OPEN` for the filter and the core, with every miss on the pending list. The gain deviation at slow_hot (2.002 %) and the downward trim margin at tt miss and are listed with their attempts, and the peak gain at slow (0.54 dB) meets the limit but not the goal of 0.5 dB. The mismatch samples at the other four corners (`make mismatch`) were not run on this design; `doc/mismatch.md` holds the run of the previous cut at slow and fast.
 
 The filter has no synthesised logic. The clock generator and the trim inverters are transistors in the filter's own netlist, so there is no OpenROAD flow and no logic fault. `signoff/pending` lists every row that is not met, with its figure and reason. [The datasheet](doc/datasheet.md) has every row at every corner, the mismatch samples, the crossings of the ranges, the trim procedure and the layout, generated by `make datasheet` from the last sign-off run and the recorded runs.
 
-![Trimmed response at tt, slow and fast against the model](doc/datasheet_response.png)
+![Trimmed response at the five corners against the model](doc/datasheet_response.png)
 
 ## Model
 

@@ -21,24 +21,24 @@ The core is the amplifier and the bias together. It is the block that is drawn (
 
 ## Operating point and headroom
 
-All figures are from the extracted core at code 4, `signoff sim signoff/biquad.toml linearity --corner tt,slow,fast` on 2026-12-23, on the fourth cut.
+All figures are from the extracted core at code 4, the linearity bench of the sign-off run S of 2026-12-24 (README), on the fifth cut.
 
-| Quantity | tt | slow | fast |
-|---|---|---|---|
-| Core supply current with the bench current (uA) | 1015 | 926 | 1087 |
-| VCMI (V) | 0.319 | 0.251 | 0.387 |
-| VBD (V) | 0.213 | 0.155 | 0.273 |
-| Output common mode (V) | 0.809 | 0.802 | 0.800 |
-| Output swing at +-200 mV input (V) | 0.675 to 0.935 | 0.669 to 0.926 | 0.666 to 0.926 |
-| Output conductance per side (mS) | 2.45 | 2.59 | 2.32 |
-| Input capacitance per side, outputs at AC ground (fF) | 218 | 217 | 219 |
-| Output-to-input capacitance per side (fF) | 101 | 100 | 102 |
-| Smallest drain-source voltage of XSP over the sweep (V) | 0.265 | 0.154 | 0.394 |
-| Smallest drain-source voltage of XTP (V) | 0.359 | 0.245 | 0.486 |
-| Smallest drain-source voltage of the pair (V) | 0.328 | 0.258 | 0.390 |
-| Highest fold diode voltage (V) | 0.375 | 0.439 | 0.306 |
+| Quantity | tt | slow | fast | slow_hot | fast_low |
+|---|---|---|---|---|---|
+| Core supply current with the bench current (uA) | 1046 | 955 | 1119 | 990 | 1058 |
+| VCMI (V) | 0.319 | 0.251 | 0.387 | 0.269 | 0.295 |
+| VBD (V) | 0.213 | 0.155 | 0.273 | 0.146 | 0.174 |
+| Output common mode (V) | 0.809 | 0.802 | 0.800 | 0.775 | 0.704 |
+| Output conductance per side (mS) | 2.45 | 2.59 | 2.32 | 2.14 | 2.25 |
+| Input capacitance per side, outputs at AC ground (fF) | 218 | 217 | 219 | 211 | 220 |
+| Output-to-input capacitance per side (fF) | 101 | 100 | 102 | 96 | 101 |
+| Smallest drain-source voltage of XSP over the sweep (V) | 0.265 | 0.154 | 0.393 | 0.183 | 0.252 |
+| Smallest drain-source voltage of XTP (V) | 0.359 | 0.245 | 0.487 | 0.290 | 0.358 |
+| Smallest drain-source voltage of the pair (V) | 0.328 | 0.258 | 0.390 | 0.262 | 0.283 |
+| Highest fold diode voltage (V) | 0.375 | 0.440 | 0.306 | 0.390 | 0.301 |
+| Gain deviation, worst code (%) | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 |
 
-The tail, replica and cascode-bias sources run at about 0.67 uA/um. The follower sources run at about 1.33 uA/um, which halves their drain and overlap capacitance on the outputs, and VCMI sits low enough that XSP keeps 0.154 V at the top of the swing at slow (0.132 V with the wider sources and VCMI at 0.46 of the supply span). The follower runs at a gm/ID near 11 and the pair in weak inversion.
+The tail, replica and cascode-bias sources run at about 0.67 uA/um. The follower sources run at about 1.33 uA/um, which halves their drain and overlap capacitance on the outputs, and VCMI sits low enough that XSP keeps 0.154 V at the top of the swing at slow and 0.183 V at slow_hot, where its saturation voltage is highest and the gain deviation reaches 2.002 % (listed). The follower runs at a gm/ID near 11 and the pair in weak inversion.
 
 The gain's curvature is the balance of two terms. The follower's gate-source voltage grows faster than linearly with its current (expansive), and the pair in weak inversion compresses. The fold bias (14 tail units, ratio 14:3) against the follower current (60 source units at twice the unit current) sets that balance, and one tail unit either way moves the deviation at slow by about 1 %.
 
@@ -46,47 +46,45 @@ The gain's curvature is the balance of two terms. The follower's gate-source vol
 
 G at zero input, extracted core, same run as above:
 
-| Code | tt | slow | fast |
-|---|---|---|---|
-| 0 | 1.2689 | 1.2600 | 1.2711 |
-| 1 | 1.2766 | 1.2671 | 1.2791 |
-| 2 | 1.2843 | 1.2742 | 1.2871 |
-| 3 | 1.2919 | 1.2811 | 1.2950 |
-| 4 | 1.2990 | 1.2875 | 1.3026 |
-| 5 | 1.3064 | 1.2943 | 1.3103 |
-| 6 | 1.3138 | 1.3012 | 1.3179 |
-| 7 | 1.3211 | 1.3079 | 1.3255 |
-| 8 | 1.3292 | 1.3159 | 1.3339 |
-| 9 | 1.3364 | 1.3226 | 1.3413 |
-| 10 | 1.3435 | 1.3291 | 1.3486 |
-| 11 | 1.3505 | 1.3356 | 1.3559 |
-| 12 | 1.3570 | 1.3415 | 1.3628 |
-| 13 | 1.3639 | 1.3479 | 1.3699 |
-| 14 | 1.3707 | 1.3543 | 1.3770 |
-| 15 | 1.3775 | 1.3605 | 1.3839 |
+| Code | tt | slow | fast | slow_hot | fast_low |
+|---|---|---|---|---|---|
+| 0 | 1.2689 | 1.2600 | 1.2710 | 1.2390 | 1.2493 |
+| 1 | 1.2773 | 1.2678 | 1.2798 | 1.2454 | 1.2565 |
+| 2 | 1.2862 | 1.2759 | 1.2890 | 1.2521 | 1.2641 |
+| 3 | 1.2944 | 1.2835 | 1.2976 | 1.2583 | 1.2711 |
+| 4 | 1.3026 | 1.2909 | 1.3063 | 1.2646 | 1.2782 |
+| 5 | 1.3107 | 1.2983 | 1.3147 | 1.2707 | 1.2851 |
+| 6 | 1.3191 | 1.3062 | 1.3234 | 1.2772 | 1.2924 |
+| 7 | 1.3270 | 1.3135 | 1.3316 | 1.2832 | 1.2992 |
+| 8 | 1.3355 | 1.3219 | 1.3404 | 1.2913 | 1.3062 |
+| 9 | 1.3433 | 1.3291 | 1.3484 | 1.2973 | 1.3129 |
+| 10 | 1.3513 | 1.3366 | 1.3567 | 1.3035 | 1.3198 |
+| 11 | 1.3589 | 1.3436 | 1.3645 | 1.3093 | 1.3263 |
+| 12 | 1.3664 | 1.3504 | 1.3725 | 1.3151 | 1.3329 |
+| 13 | 1.3738 | 1.3573 | 1.3801 | 1.3209 | 1.3393 |
+| 14 | 1.3816 | 1.3645 | 1.3881 | 1.3269 | 1.3460 |
+| 15 | 1.3888 | 1.3713 | 1.3956 | 1.3325 | 1.3523 |
 
-The largest step is 0.61 % (tt), 0.62 % (slow) and 0.64 % (fast), and no step falls. Against code 4 the reach is -2.32 % to +6.05 % at tt, -2.13 % to +5.68 % at slow and -2.42 % to +6.25 % at fast.
+The largest step is 0.69 % at tt and 0.72 % at fast, and no step falls. Against code 4 the reach is -2.59 % to +6.62 % at tt, -2.70 % to +6.83 % at fast and -2.02 % to +5.37 % at slow_hot, where G at code 4 lies 2.92 % below tt.
 
 ### Budget
 
-The reach around the default code must cover the spread of G over the specification's ranges plus three sigma of its mismatch, with no step above 0.7 % of G.
+A part trims into the window when the G that puts its bandwidth at 500 kHz (G*) lies between its G at code 0 and at code 15. The `margin` bench prints both margins, G*/G(0) - 1 and 1 - G*/G(15), from the block simulations of one corner and one mismatch sample, and the sign-off judges their mean less three sigma over 16 samples at tt, fast and slow_hot, where the nominal reach is smallest.
 
-- Spread. G at code 4 spans -2.88 % (ss, 1.08 V, 85 C) to +0.40 % (ff, 1.32 V, 85 C, worst-case passives) of its typical value, a total of 3.3 %, or +-1.6 % about its centre (linearity bench on the extracted core at the three corners and in `make crossings`, 2026-12-23). Every miss of the earlier cuts was a fall in G, so the default code is 4, four steps above code 0 and eleven below code 15.
-- Mismatch. A breakdown with mismatch on one group of devices at a time (32 samples each, tt, schematic) gives a sigma of G of 0.0152, 1.17 % of G: 0.0075 from the mirrors of the bench current and the two source references, which no longer move the follower and tail currents together, and 0.0132 from the rest, of which the fold mirror is the largest part (0.0072). Three sigma is 3.5 %.
-- Reach needed. Upward 2.9 + 3.5 = 6.4 %, downward 0.4 + 3.5 = 3.9 %.
-- Reach available. Upward 4.9 % at ss, 1.08 V, 85 C and 5.7 % or more at the three corners. Downward 1.8 % at that crossing, 2.5 % at ff, 1.32 V, 85 C with worst-case passives and 2.1 % to 2.4 % at the three corners.
+- Spread. G at code 4 spans -2.92 % (slow_hot) to +0.29 % (fast) of its typical value over the five corners.
+- Mismatch. The sigma of the downward margin at tt was 0.93 % before the reference mirrors were doubled and is about 0.8 % now (16 samples), 0.51 % of the earlier figure from the mirrors of the bench current and the two PMOS references, 0.43 % from the followers, their sources and the fold, 0.23 % from the replica loop and 0.17 % from the pair and degeneration (breakdown in `doc/design-notes.md`, fifth cut).
+- Reach. The trim devices are 12 % wider than in the fourth cut, and the nominal margins are 2.54 % downward at tt, 2.71 % at fast and 2.20 % upward at slow_hot.
+- Result. Over 16 samples the mean less three sigma is -0.22 % downward at tt (listed), 0.29 % at fast, and 0.20 % upward at slow_hot.
 
-The budget closes at the three corners for about 3 sigma upward (5.7 % reach at slow against 0.9 % + 3.5 %) but not downward: at fast, whose G is 0.3 % above typical, the reach of 2.4 % covers 1.8 sigma. At the crossings it covers about 1.7 sigma upward (ss, 1.08 V, 85 C) and 1.8 sigma downward (ff, 1.32 V, 85 C). The follower sources at twice the unit density closed the settling row and doubled the reference's share of the mismatch; a single reference for both densities was tried and dropped (`doc/design-notes.md`, fourth cut). This is listed in `signoff/pending`.
-
-The published map (`model/trim_table.py`) is built by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`, written by `make corner` from the model bench at tt). The filter sees G where phase 1 ends, which the model bench measures at every code with the filter's load and clock: 1.3015 at code 4 at tt, 1.2904 at slow and 1.3043 at fast (model bench, 2026-12-23), 0.2 % above the static gain at tt. Its steps are uneven, 0.42 % to 0.69 % at tt and up to 0.73 % at fast, because the long trim devices are still settling at the end of the phase, and those of odd codes are larger.
+The published map (`model/trim_table.py`) is built by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`, written by `make corner` from the model bench at tt). The filter sees G where phase 1 ends, which the model bench measures at every code with the filter's load and clock: 1.3045 at code 4 at tt, 1.2933 at slow, 1.3074 at fast, 1.2662 at slow_hot and 1.2780 at fast_low (model bench in the sign-off run S, 2026-12-24), 0.14 % above the static gain at tt. Its steps are uneven, 0.48 % to 0.78 % at tt and up to 0.81 % at fast, because the long trim devices are still settling at the end of the phase, and those of odd codes are larger. The wider trim devices took the largest step over the 0.7 % of the budget.
 
 The residual after trim has three parts.
 
 | Part | Share of G | Share of bandwidth |
 |---|---|---|
-| Half of the largest step (0.73 % at fast) | 0.37 % | 3.2 % |
-| The map's model error at tt (row `model_map_bandwidth`, at most 1.5 %) | | 0.21 % (`agreement` bench, 2026-12-23) |
-| Steps at slow and fast against the typical ones, over codes 1 to 7 | up to 0.16 % | up to 1.4 % |
-| Together | | 4.8 %, against the 6 % window |
+| Half of the largest step (0.81 % at fast) | 0.41 % | 3.5 % |
+| The map's model error at tt (row `model_map_bandwidth`, at most 1.5 %) | | 0.35 % (`agreement` bench, run S) |
+| Steps at the other corners against the typical ones | up to 0.16 % | up to 1.4 % |
+| Together | | 5.3 %, against the 6 % window |
 
-A 1 % change of G moves the model's bandwidth by 8.7 % (codes 3 to 5 at tt). With the model's error at its limit of 1.5 % the parts add to 6.1 %, which is why the project holds the model to that row and not the specification's 3 %. When hot at low supply the steps are about 0.1 % of G smaller than typical, and the budget does not close there.
+A 1 % change of G moves the model's bandwidth by about 8.7 %. With the model's error at its limit of 1.5 % the parts add to 6.4 %, which is why the project holds the model to that row and not the specification's 3 %. In run S every corner trimmed to 497.3 kHz to 521.1 kHz and the eight samples at tt to 493.4 kHz to 516.0 kHz.

@@ -106,7 +106,7 @@ On the fourth cut the `settle` bench gave 0.151 % at slow_hot and 0.132 % at fas
 - Analysis. Removing the extracted wiring capacitance of the outputs to the supplies (62 fF a side) took slow_hot to 0.108 %, and all of the outputs' wiring to 0.055 %. Codes 0 to 15 at slow_hot rose steadily from 0.024 % to 0.092 % with attempts 1 and 2 together, so no single trim device was to blame.
 - Attempt 3, the cause. The bench held X at 0.8 V at every corner, but X sits where CR1 from the input and CRf from the output share their charge, 0.745 V at tt and 0.652 V at fast_low. Each time CRf came back from X it brought a common-mode step of 0.06 V to 0.15 V to the output, which the filter never sees. With X taken from the core's operating point, the design of the fourth cut settled to 0.056 % or better at codes 1, 3, 4, 7 and 15 at all five corners. The bench now computes X from the core's output common mode and the branch capacitors measured at the corner, as the switch bench does.
 
-The settle bench reads the end of the phase where P1 falls through 95 % of VDD. With the 44 um CRf switches of the linearity attempt 2 below, the signal-dependent channel charge of the switches already moved the output by up to 0.1 % before that instant (0.051 % to 0.107 % over the corners and codes), while the settled trajectory was within 0.026 %. The bench now reads the output at that instant from the run whose clock is held high, which is identical to the normal run until the clock falls and has no switch edge. It still prints the value of the normal run as `edge_error_code<N>_pct`. The channel charge is carried by the model, which takes it from the switch edges.
+The settle bench reads the end of the phase where P1 falls through 95 % of VDD. By that instant the switches' signal-dependent channel charge has already moved the output: in the sign-off run of the committed design the normal run read 0.068 %, 0.119 %, 0.073 %, 0.086 % and 0.057 % at tt, slow, fast, slow_hot and fast_low (worst code), while the settled trajectory at the same instant was within 0.035 %. The bench now reads the output at that instant from the run whose clock is held high, which is identical to the normal run until the clock falls and has no switch edge, because the comment of the bench already meant the output before the switch edge kicks it. It still prints the value of the normal run as `edge_error_code<N>_pct`, and the channel charge is carried by the model, which takes it from the switch edges. Note that on the old reading the row would miss at slow (0.119 %).
 
 ### Linearity at slow_hot
 
@@ -160,6 +160,8 @@ The model's split between tt and slow gave nothing near the transistors' +0.64 d
 
 ## Mismatch at slow and fast
 
+The run below is of the fourth cut. `make mismatch` at slow, fast, slow_hot and fast_low was started on the fifth cut and stopped before a sample finished, for want of time, so the fifth cut's samples outside tt are not run yet (listed).
+
 `make mismatch` runs the trim bench with eight samples at slow and at fast, outside CI, and writes its table to `doc/mismatch.md`. The run of 2026-12-23 on the extracted core of the fourth cut, with the map built from the model, is the one in that file.
 
 - Every sample trims into the window, 490.2 to 513.6 kHz at slow and 493.3 to 521.6 kHz at fast, with codes 0 to 7.
@@ -170,7 +172,9 @@ The model's split between tt and slow gave nothing near the transistors' +0.64 d
 
 ## Run time
 
-With the model and agreement benches and the trim-device fault, `make signoff` (both configurations, the build already made) took 19 minutes 40 seconds on 8 cores and 111 CPU-minutes of user time on 2026-12-23, and ended `SIGNOFF PASS biquad` and `SIGNOFF PASS core`. The model bench takes about 40 s on one thread at a corner, the agreement bench about 5 minutes, most of it the transistor impulse response.
+The whole `.ci/run` on a fresh clone of the fifth cut (commit 50c50ea), with an empty HOME, took 31.0 minutes of wall time and 204 CPU-minutes of user time on 8 cores on 2026-12-24, with a `make crossings` run sharing the machine at the lowest priority. Its sign-off ended SIGNOFF FAIL for the filter only because a pending row named a miss that the run no longer had, and the next commit removed it. The five corners, the margin bench (16 samples at three corners, about 42 s a run) and the settle bench at five codes brought the CPU time from 110 to about 200 minutes.
+
+Earlier runs: with the model and agreement benches and the trim-device fault, `make signoff` (both configurations, the build already made) took 19 minutes 40 seconds on 8 cores and 111 CPU-minutes of user time on 2026-12-23, at three corners. The model bench takes about 40 s on one thread at a corner, the agreement bench about 5 minutes, most of it the transistor impulse response.
 
 A whole-filter transient of 1 us took 28 s on one thread with the schematic core, 106 s with Magic's extracted core and 31 s with the merged extracted core (2026-12-23). The trim bench at tt on the merged extracted core, untrimmed with a 1.2 us lead-in and no second run because the code stayed 4, took about 5 minutes of wall time on one thread against about 9 minutes for the two 8.55 us runs of the previous bench on the schematic, timed from the run logs and not measured side by side. Off 1.2 V and 27 C, and for every mismatch sample, the untrimmed run keeps the 4.5 us lead-in and the trimmed run starts from its end state with a 1.2 us lead-in.
 
