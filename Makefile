@@ -13,6 +13,7 @@ SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim
 RESPONSE_PLOT := build/response/response_tt.png
 MISMATCH_CORNERS ?= slow,fast,slow_hot,fast_low
 MISMATCH_SAMPLES ?= 8
+comma := ,
 
 .PHONY: all setup build tables caps layout extract gains trim-map corner test response sim mismatch crossings datasheet signoff check clean
 
@@ -52,14 +53,15 @@ extract: layout
 gains: setup
 	$(RUN) $(PYTHON) scripts/gain_codes.py
 
-# the published trim map, from the typical corner file
+# the published trim map, from the corner files of the filter's limits
 trim-map: setup
 	$(PYTHON) scripts/trim_map.py
 
-# the typical corner file, from the model bench's block simulations at tt, then the map
+# the corner files, from the model bench's block simulations at every corner, then the map
+MAP_CORNERS := tt slow fast slow_hot fast_low
 corner: setup
-	$(RUN) signoff sim $(CONFIG) model --corner tt --samples 0 --out build/corner
-	cp build/corner/spec/model/tt/corner.json model/corner_tt.json
+	$(RUN) signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MAP_CORNERS)) --samples 0 --out build/corner
+	for name in $(MAP_CORNERS); do cp build/corner/spec/model/$$name/corner.json model/corner_$$name.json; done
 	$(PYTHON) scripts/trim_map.py
 
 # measurement and model tests

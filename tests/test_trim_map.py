@@ -5,6 +5,8 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -17,6 +19,16 @@ import trim_map as trim
 import trim_table
 
 TYPICAL = model.load_corner(ROOT / "model" / "corner_tt.json")
+CORNER_NAMES = [corner["name"] for corner in
+                tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())["corner"]]
+
+
+def load_generator():
+    """The map's generator; the script shares its module name with the model's map, so load it by path"""
+    spec = importlib.util.spec_from_file_location("trim_map_script", ROOT / "scripts" / "trim_map.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
 
 
 def bandwidth_at(code, ratio):
@@ -47,9 +59,14 @@ def test_table_is_ordered():
 BEYOND_REACH = pytest.mark.xfail(
     strict=True, reason="listed miss: G 4 % above typical lies beyond the 2.5 % of downward reach "
     "from the default code, which sits low because every spread of G seen is a fall")
+SLOW_HOT_STEPS = pytest.mark.xfail(
+    strict=True, reason="listed miss: a typical part with G 4 % or 5 % low (five to six sigma of its "
+    "mismatch) measures the bandwidth of a slow_hot part, whose trim steps are about 15 % smaller, "
+    "and takes the code that the slow_hot part needs")
 
 
-@pytest.mark.parametrize("ratio", [0.95, 0.96, 0.975, 0.99, 1.0, 1.01, 1.02,
+@pytest.mark.parametrize("ratio", [pytest.param(0.95, marks=SLOW_HOT_STEPS),
+                                   pytest.param(0.96, marks=SLOW_HOT_STEPS), 0.975, 0.99, 1.0, 1.01, 1.02,
                                    pytest.param(1.04, marks=BEYOND_REACH)])
 def test_residual_inside_the_window(ratio):
     print(f"G at {ratio:.3f} of typical, typical steps")
@@ -58,6 +75,33 @@ def test_residual_inside_the_window(ratio):
     after = bandwidth_at(code, ratio)
     print(f"{measured / 1e3:.1f} kHz at code {trim.DEFAULT_CODE}, {after / 1e3:.1f} kHz at code {code}")
     assert abs(after / 500e3 - 1) < 0.06
+
+
+@pytest.mark.parametrize("name", CORNER_NAMES)
+@pytest.mark.parametrize("ratio", [0.975, 0.9875, 1.0, 1.0125, 1.025])
+def test_residual_inside_the_window_at_every_corner(name, ratio):
+    corner = model.load_corner(ROOT / "model" / f"corner_{name}.json")
+    print(f"G at {ratio:.4f} of the {name} corner's (about three sigma of G's mismatch at the ends), "
+          "that corner's steps")
+
+    def bandwidth(code):
+        d = model.design(corner, code)
+        return hz.figures(replace(d, gain=d.gain * ratio)).bw
+
+    measured = bandwidth(trim.DEFAULT_CODE)
+    code = trim.code_for(measured)
+    after = bandwidth(code)
+    print(f"{measured / 1e3:.1f} kHz at code {trim.DEFAULT_CODE}, {after / 1e3:.1f} kHz at code {code}")
+    assert abs(after / 500e3 - 1) < 0.06
+
+
+def test_generator_refuses_a_missing_corner_file(tmp_path):
+    print("the map is not written when a corner of the limits has no corner file")
+    generator = load_generator()
+    table = tmp_path / "trim_table.py"
+    assert generator.main(["--corners", str(tmp_path), "--output", str(table),
+                           "--include", str(tmp_path / "default_code.spice")]) == 1
+    assert not table.exists()
 
 
 def test_bandwidth_outside_the_map_fails():
@@ -70,10 +114,7 @@ def test_bandwidth_outside_the_map_fails():
 
 def test_generator_writes_the_default_code_for_the_decks(tmp_path):
     print("the map generator writes the table and the decks' include with the same default code")
-    # the script shares its module name with the model's map, so load it by path
-    spec = importlib.util.spec_from_file_location("trim_map_script", ROOT / "scripts" / "trim_map.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
+    generator = load_generator()
 
     table, include = tmp_path / "trim_table.py", tmp_path / "default_code.spice"
     assert generator.main(["--output", str(table), "--include", str(include)]) == 0

@@ -77,7 +77,7 @@ The model is never fitted to the filter's response. It writes its corner file in
 
 ## Trim
 
-G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the typical corner file (`model/corner_tt.json`). The same script writes the default code into `benches/default_code.spice`, which every deck includes, so the benches follow the map. A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
+G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the corner files of the five corners (`model/corner_<name>.json`). The trim steps differ between corners (at slow_hot they are about 15 % smaller than at tt) and the measured bandwidth does not tell the corner, so each bandwidth takes the code whose worst model error is least over the corners that can give that bandwidth with G within three sigma of its mismatch. The same script writes the default code into `benches/default_code.spice`, which every deck includes, so the benches follow the map. A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
 
 The `margin` bench tells how much reach a part has left. From the same block simulations as the model bench it solves G*, the G that puts the model's bandwidth at exactly 500 kHz with the part's other parameters (`gain_for_bandwidth` in `model/filter.py`), and prints how far G* lies above G at code 0 and below G at code 15. The part trims into the window when both margins are positive. `scripts/peak_split.py` takes two corner files and splits the model's peak gain after trim between them among G, the drawn arrays, the plate and node parasitics, the channel charges and the amplifier's input two-port, moving one group at a time in both orders, at the code that the map gives and at G*.
 
@@ -94,7 +94,7 @@ make check       # generated files, tests, then signoff run on every configurati
 
 `make response` draws the gain of the response that the trim bench judged, trimmed or at the default code, in `build/response/response_tt.png`.
 
-`make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at tt, copies its corner file to `model/corner_tt.json` and rebuilds the trim map from it, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
+`make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at the five corners, copies their corner files to `model/corner_<name>.json` and rebuilds the trim map from them, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
 
 `make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make extract` the core's layout, extraction and merged netlist, `make caps` the capacitor arrays from the model (and the ideal corner file of the model tests), and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
@@ -105,7 +105,7 @@ make check       # generated files, tests, then signoff run on every configurati
 | cells/ | one SPICE subcircuit a block: amp, bias, core, tgate, clkgen, caps (generated), biquad |
 | layout/ | the core's layout script and its picture |
 | benches/ | ngspice decks, their post scripts, the trim bench and the block simulations of the model |
-| model/ | charge-conservation H(z), the model at a corner, capacitor design point, typical corner file, trim map |
+| model/ | charge-conservation H(z), the model at a corner, capacitor design point, corner files, trim map |
 | scripts/ | generators of the tables, the capacitor arrays, the G(code) table, the trim map and the datasheet, the finger merge, the crossing and mismatch runs |
 | tables/ | generated sizing tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -139,24 +139,26 @@ The margins need about three sigma (2.5 %) of reach each way, downward at tt and
 
 The model's split between tt and slow gave nothing near the transistors' +0.64 dB at slow (model +0.03 dB at the G that trims to 500 kHz, `scripts/peak_split.py`). The transistor impulse response at slow is a pure scale of the model's, 1.083 times at every sample with the same poles. The impulse of 300 mV differential puts INP at 0.40 V, beyond the specified input swing, where the CR1 input switch (1 um NMOS) is nearly off at slow, so the CR1 plate is still settling when phase 1 ends. At 30 mV and 100 mV the slow peak is -0.54 dB, and a 4 um NMOS removes the difference. At tt the amplitude makes no difference. The bench also reads the input at half of the P1 fall, after the input switch's edge has reached INP, which lowers the peak by about 0.1 dB. A 3 um input NMOS needed the stronger clock generator of the agreement runs above to keep P1's fall under 100 ps, and was dropped with it. The input switch stays at 1 um and the peak gain at slow and fast stays above the goal of 0.5 dB (listed).
 
+### Trim map over the corners
+
+The first `make mismatch` of the fifth cut (2026-12-24, commit 73df8e8, eight samples at slow, fast, slow_hot and fast_low on the extracted core) trimmed three of the eight slow_hot samples to 534.7, 533.6 and 546.2 kHz (limit 530 kHz), at codes 10, 11 and 10. The map was built from the model at tt alone and assumed the typical trim steps. The model bench at slow_hot gives G at each code over G at code 4 smaller than at tt, by 0.8 % at code 12 (about 7 % of bandwidth), and at fast_low by 0.6 %: the trim devices carry a smaller share of the degeneration there. With the slow_hot corner file the model put the same three samples at 531.2, 524.8 and 540.6 kHz at the map's codes, within 1.7 % of the transistors, so the cause was the map and not the model.
+
+A measured bandwidth does not tell the corner. The map now takes, for each bandwidth, the code whose worst model error is least over the corners that can give that bandwidth with G within three sigma (0.82 % a sigma) of their own G at code 4, from corner files of all five corners (`make corner`). In the model, with the transistors' offset at each sample's old code applied, the eight slow_hot samples move to 501 to 518 kHz and every other sample stays within 491 to 518 kHz. Over G within three sigma of each corner's own the model's residual after trim lies within -5.2 % and +4.4 % at every corner, against -2.6 % to +10 % with the map from tt, whose worst lay at slow_hot. The cost falls on parts that no corner's three sigma explains: a typical part with G 4 % or 5 % low would take slow_hot's code and trim to 467 or 440 kHz (listed as expected test failures).
+
 ## Crossings of the ranges
 
-`make crossings` runs every bench once at ff, 1.08 V, 85 C; ff, 1.08 V, -20 C; ss, 1.08 V, 85 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Its run on 2026-12-23 on the extracted core of the fourth cut, as committed, gave the figures below. The switch, clock and bias-loop rows were met at every crossing (bias start-up at most 1.43 us, at ss, 1.08 V, 85 C).
+`make crossings` runs every bench once at the three crossings that are not corners of the filter's own limits: ff, 1.08 V, -20 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Fast and hot at 1.08 V (fast_low) and slow and hot at 1.08 V (slow_hot) are corners of the sign-off now. Its run of 2026-12-24 on the extracted core of the fifth cut, as committed (commit 73df8e8), gave the figures below, 24 runs with every row measured. The clock, bias-loop and branch time-constant rows were met at every crossing (bias start-up at most 1.09 us, at ss, -20 C, best-case passives).
 
-| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Code | Peak gain (dB) | Settling (%) | Gain deviation (%) | G at code 4 against tt (%) |
-|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 85 C | 521.6 | 582.8 | 7 | -0.47 | 0.132 (missed) | 0.42 | -1.83 |
-| ff, 1.08 V, -20 C | 497.4 | 497.4 | 4 | -0.04 | 0.118 (missed) | 0.77 | +0.16 |
-| ss, 1.08 V, 85 C | 516.0 | 611.8 | 9 | -0.21 | 0.151 (missed) | 2.002 (missed) | -2.88 |
-| ss, -20 C, best-case passives | 514.8 | 558.1 | 6 | 0.07 | 0.074 | 1.11 | -0.90 |
-| ff, 85 C, worst-case passives | 495.7 | 470.7 | 3 | 0.08 | 0.009 | 0.84 | +0.40 |
+| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Code | Peak gain (dB) | Settling, worst of five codes (%) | Gain deviation (%) | G at code 4 against tt (%) | Trim margin down / up, nominal (%) |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, -20 C | 502.8 | 502.8 | 4 | -0.07 | 0.044 | 0.87 | +0.15 | 2.66 / 6.25 |
+| ss, -20 C, best-case passives | 514.0 | 564.1 | 6 | 0.16 | 0.023 | 1.11 | -0.92 | 3.96 / 4.31 |
+| ff, 85 C, worst-case passives | 502.4 | 473.8 | 3 | 0.01 | 0.043 | 0.93 | +0.42 | 2.15 / 7.16 |
 
-- The centre frequency held within 0.7 % of 1 MHz at every crossing, and every trimmed bandwidth lies inside 470 to 530 kHz.
-- Settling misses at three of the four crossings at 1.08 V. With XCBD at 27u the error at ff, 1.08 V, -20 C was mostly the drift of the VBD loop after the step, and at ss, 1.08 V, 85 C a tail that is still decaying at the end of the phase (with XCBD at 27u: 0.30 % 0.4 ns before the end, 0.13 % at the end). The larger XCBD with the follower sources on one reference of L = 1 um gave 0.092, 0.093 and 0.113 % at these crossings; the L = 4 um reference, which runs every current about 4 % lower, gives the figures above. The third cut missed at all four crossings at 1.08 V (0.170 to 0.307 %).
-- The gain deviation at ss, 1.08 V, 85 C is the follower sources' headroom at the top of the swing. A lower VCMI cures it and costs settling (fourth cut, last item), so it stays listed.
-- In an earlier run of the third cut the trim bench failed its own baseline check at the three crossings at 1.08 V with 85 C or -20 C, because its short lead-in started from start values taken at 1.2 V and 27 C. The bench keeps the deck's lead-in for every untrimmed run off 1.2 V and 27 C.
-- G at the default code at the crossings and the trim budget are in `doc/amplifier.md`.
-- The trim map is now built from the model. For the untrimmed bandwidths above it picks the codes of the earlier map, so the trimmed runs stand. The model bench at the five crossings (`signoff sim crossings/crossings.toml model --corner ... --samples 0`, 2026-12-23) gave untrimmed bandwidths of 588.0, 495.4, 619.6, 559.5 and 471.4 kHz in the order of the table, within 1.3 % of the transistors, and its smallest trim step was 0.34 % (ss, 1.08 V, 85 C) or more.
+- The centre frequency held within 0.7 % of 1 MHz at every crossing (996.4 to 1006.9 kHz), and every trimmed bandwidth lies inside 470 to 530 kHz. G at code 4 against tt is the static G of the `linearity` bench, against 1.3026 at tt from the same bench run on the same day.
+- Settling met at every crossing. The fourth cut missed at all three crossings at 1.08 V (0.118 % to 0.151 %); the fifth cut's bench takes X from the core's operating point, which was the larger part of that miss (fifth cut, settling at 1.08 V). Read on the normal run, with the switch edge, the worst code reaches 0.114 % at ff, 85 C, worst-case passives, on the definition that the bench no longer judges.
+- The CRf switch misses its project row at ss, 1.08 V, -20 C with best-case passives: 759 Ohm on the X side (limit 700 Ohm), where X sits at 0.731 V and the output at 0.794 V, so that at 1.08 V and -20 C the NMOS is off and the 40 um PMOS alone conducts. The branch time constant there is 390 ps (limit 500 ps) and settling 0.023 %, so the filter settles; the row is the project's own bound that keeps the switch beside the amplifier in the settling budget. Wider CRf PMOS (44, 60 and 80 um) were tried for linearity and settling (fifth cut, attempts above) and each moved the model's agreement or settling at other corners. Listed.
+- The model bench at the three crossings gave untrimmed bandwidths of 499.5, 567.1 and 470.5 kHz in the order of the table, within 0.7 % of the transistors, and its smallest trim step was 0.40 % (ss, -20 C, best-case passives).
 
 ## Mismatch at slow and fast
 
