@@ -245,8 +245,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        widened by 12 %.
      - ``margin`` bench, rows ``trim_margin_down`` and ``trim_margin_up``
        (16 samples, 3 sigma, at tt, fast and slow_hot) and the nominal rows at
-       every corner. Both 3-sigma rows still miss by a fraction of a percent
-       and are listed.
+       every corner. The downward 3-sigma row misses by a fraction of a
+       percent at tt and is listed; the upward row holds.
    * - Settling was judged at code 4 only (finding 21).
      - serious
      - The settle bench runs the default code from the published map and
@@ -282,3 +282,15 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - Not fixed. Recorded with its analysis; a 4 um input NMOS or an impulse
        within the specified swing removes it.
      - Design notes, fifth cut; ``signoff/pending``.
+   * - A trim map built from tt alone assumed the typical trim steps at every
+       corner. At slow_hot the steps are about 15 % smaller, and three of
+       eight samples trimmed to 533.6 to 546.2 kHz. Found by ``make
+       mismatch`` at the five corners.
+     - serious
+     - The map is built from the model at the five corners, and each
+       measured bandwidth takes the code whose worst model error is least
+       over the corners that can give it with G within three sigma of their
+       own.
+     - ``tests/test_trim_map.py`` (residual at every corner within three
+       sigma of G, which fails on the map from tt); ``make mismatch`` at
+       slow, fast, slow_hot and fast_low; the trim bench in the sign-off.

@@ -149,28 +149,26 @@ A measured bandwidth does not tell the corner. The map now takes, for each bandw
 
 `make crossings` runs every bench once at the three crossings that are not corners of the filter's own limits: ff, 1.08 V, -20 C; ss, 1.08 V, -20 C with best-case passives; and ff, 1.32 V, 85 C with worst-case passives (`crossings/crossings.toml`, which includes the filter's configuration). Fast and hot at 1.08 V (fast_low) and slow and hot at 1.08 V (slow_hot) are corners of the sign-off now. Its run of 2026-12-24 on the extracted core of the fifth cut, as committed (commit 73df8e8), gave the figures below, 24 runs with every row measured. The clock, bias-loop and branch time-constant rows were met at every crossing (bias start-up at most 1.09 us, at ss, -20 C, best-case passives).
 
-| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Code | Peak gain (dB) | Settling, worst of five codes (%) | Gain deviation (%) | G at code 4 against tt (%) | Trim margin down / up, nominal (%) |
-|---|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, -20 C | 502.8 | 502.8 | 4 | -0.07 | 0.044 | 0.87 | +0.15 | 2.66 / 6.25 |
-| ss, -20 C, best-case passives | 514.0 | 564.1 | 6 | 0.16 | 0.023 | 1.11 | -0.92 | 3.96 / 4.31 |
-| ff, 85 C, worst-case passives | 502.4 | 473.8 | 3 | 0.01 | 0.043 | 0.93 | +0.42 | 2.15 / 7.16 |
+| Crossing | Trimmed bandwidth (kHz) | Untrimmed (kHz) | Code | Peak gain (dB) | Settling, worst of five codes (%) | Gain deviation (%) | G at code 4 against tt (%) | Downward trim margin, nominal (%) | Upward trim margin, nominal (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, -20 C | 502.8 | 502.8 | 4 | -0.07 | 0.044 | 0.87 | +0.15 | 2.66 | 6.25 |
+| ss, -20 C, best-case passives | 514.0 | 564.1 | 6 | 0.16 | 0.023 | 1.11 | -0.92 | 3.96 | 4.31 |
+| ff, 85 C, worst-case passives | 502.4 | 473.8 | 3 | 0.01 | 0.043 | 0.93 | +0.42 | 2.15 | 7.16 |
 
 - The centre frequency held within 0.7 % of 1 MHz at every crossing (996.4 to 1006.9 kHz), and every trimmed bandwidth lies inside 470 to 530 kHz. G at code 4 against tt is the static G of the `linearity` bench, against 1.3026 at tt from the same bench run on the same day.
 - Settling met at every crossing. The fourth cut missed at all three crossings at 1.08 V (0.118 % to 0.151 %); the fifth cut's bench takes X from the core's operating point, which was the larger part of that miss (fifth cut, settling at 1.08 V). Read on the normal run, with the switch edge, the worst code reaches 0.114 % at ff, 85 C, worst-case passives, on the definition that the bench no longer judges.
 - The CRf switch misses its project row at ss, 1.08 V, -20 C with best-case passives: 759 Ohm on the X side (limit 700 Ohm), where X sits at 0.731 V and the output at 0.794 V, so that at 1.08 V and -20 C the NMOS is off and the 40 um PMOS alone conducts. The branch time constant there is 390 ps (limit 500 ps) and settling 0.023 %, so the filter settles; the row is the project's own bound that keeps the switch beside the amplifier in the settling budget. Wider CRf PMOS (44, 60 and 80 um) were tried for linearity and settling (fifth cut, attempts above) and each moved the model's agreement or settling at other corners. Listed.
+- The run used the map built from tt alone. The map from the five corners (trim map over the corners, above) gives the same codes for these three untrimmed bandwidths, 4, 6 and 3, so the trimmed runs stand.
 - The model bench at the three crossings gave untrimmed bandwidths of 499.5, 567.1 and 470.5 kHz in the order of the table, within 0.7 % of the transistors, and its smallest trim step was 0.40 % (ss, -20 C, best-case passives).
 
-## Mismatch at slow and fast
+## Mismatch at the corners
 
-The run below is of the fourth cut. `make mismatch` at slow, fast, slow_hot and fast_low was started on the fifth cut and stopped before a sample finished, for want of time, so the fifth cut's samples outside tt are not run yet (listed).
+`make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low, outside CI, and writes its table to `doc/mismatch.md`. The run of 2026-12-24 on the extracted core of the fifth cut, with the map built from the five corners (commit 5a754c9), is the one in that file. The eight samples at tt are judged by the sign-off itself.
 
-`make mismatch` runs the trim bench with eight samples at slow and at fast, outside CI, and writes its table to `doc/mismatch.md`. The run of 2026-12-23 on the extracted core of the fourth cut, with the map built from the model, is the one in that file.
-
-- Every sample trims into the window, 490.2 to 513.6 kHz at slow and 493.3 to 521.6 kHz at fast, with codes 0 to 7.
-- Samples 3 and 4 at slow peak at 1.43 and 1.16 dB after trim. The specification judges the peak gain at the corners, where it holds (0.64 dB at slow), and `scripts/mismatch.py` marks these samples as misses all the same. They are listed.
-- The same runs with the earlier map, built from the static G and the calibrated capacitor design point, chose other codes for three samples: sample 2 at slow went to code 5 and peaked at 1.39 dB, and samples 5 and 6 at fast went to codes 1 and 5 (494.8 and 487.9 kHz against 521.6 and 513.5 kHz now). The untrimmed runs are the same.
-- The run of the cut with the follower reference at L = 1 um spread the untrimmed bandwidth at slow over 381 to 651 kHz and needed codes 0 and 10; this run spreads it over 436 to 576 kHz. The eight samples at tt are judged by the sign-off itself.
-- An earlier run of the third cut with a 3.5 us lead-in lost one sample to the bench's baseline check, which is why the lead-in is 4.5 us.
+- Every sample trims into the window: 492.2 to 512.9 kHz at slow, 490.9 to 513.6 kHz at fast, 499.7 to 517.6 kHz at slow_hot and 497.5 to 514.4 kHz at fast_low, with codes 2 to 12. The centre frequency stays within 998.0 to 1004.1 kHz.
+- The first run of the same day, with the map built from tt alone, trimmed three slow_hot samples to 534.7, 533.6 and 546.2 kHz (trim map over the corners, above). The untrimmed runs of the two runs are the same.
+- Samples 2, 3 and 4 at slow peak at 1.36, 1.33 and 1.18 dB after trim, against the goal of 1 dB for every sample. The specification judges the peak gain at the corners, where it holds (0.54 dB at slow), and `scripts/mismatch.py` marks these samples as misses all the same. They are listed. At slow_hot and fast_low every sample lies within -0.31 to 0.19 dB.
+- The untrimmed bandwidth spreads over 468 to 615 kHz at slow and 559 to 671 kHz at slow_hot (sigma over mean 6.5 % to 9.3 % at the four corners).
 
 ## Run time
 
