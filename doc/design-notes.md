@@ -172,6 +172,8 @@ A measured bandwidth does not tell the corner. The map now takes, for each bandw
 
 ## Run time
 
+The whole `.ci/run` on a fresh clone of commit b246db7 (the map from the five corners), with an empty HOME and nothing else running, took 38.8 minutes of wall time and 260 CPU-minutes of user time on 8 cores on 2026-12-24 (`/usr/bin/time -v`), and ended SIGNOFF OPEN for the filter and the core. The same run on commit 5a754c9, with `make mismatch` sharing the machine at the lowest priority, took 36.9 minutes and 234 CPU-minutes, with the same figures in every row. The bar of 220 CPU-minutes is missed (listed); the work is that of the run below at five corners, and user time on this machine moves by tens of minutes between runs of the same work.
+
 The whole `.ci/run` on a fresh clone of the fifth cut (commit 50c50ea), with an empty HOME, took 31.0 minutes of wall time and 204 CPU-minutes of user time on 8 cores on 2026-12-24, with a `make crossings` run sharing the machine at the lowest priority. Its sign-off ended SIGNOFF FAIL for the filter only because a pending row named a miss that the run no longer had, and the next commit removed it. The five corners, the margin bench (16 samples at three corners, about 42 s a run) and the settle bench at five codes brought the CPU time from 110 to about 200 minutes.
 
 Earlier runs: with the model and agreement benches and the trim-device fault, `make signoff` (both configurations, the build already made) took 19 minutes 40 seconds on 8 cores and 111 CPU-minutes of user time on 2026-12-23, at three corners. The model bench takes about 40 s on one thread at a corner, the agreement bench about 5 minutes, most of it the transistor impulse response.
