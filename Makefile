@@ -58,10 +58,10 @@ trim-map: setup
 	$(PYTHON) scripts/trim_map.py
 
 # the corner files, from the model bench's block simulations at every corner, then the map
-MAP_CORNERS := tt slow fast slow_hot fast_low
+MAP_CORNERS := tt,slow,fast,slow_hot,fast_low
 corner: setup
-	$(RUN) signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MAP_CORNERS)) --samples 0 --out build/corner
-	for name in $(MAP_CORNERS); do cp build/corner/spec/model/$$name/corner.json model/corner_$$name.json; done
+	$(RUN) signoff sim $(CONFIG) model --corner $(MAP_CORNERS) --samples 0 --out build/corner
+	for name in $(subst $(comma), ,$(MAP_CORNERS)); do cp build/corner/spec/model/$$name/corner.json model/corner_$$name.json; done
 	$(PYTHON) scripts/trim_map.py
 
 # measurement and model tests

@@ -25,9 +25,10 @@ TARGET_BW = 500e3
 # G of the part against the typical G, over which the map is written
 RATIO_RANGE = (0.93, 1.06)
 RESOLUTION_HZ = 1.0
-# Sigma of G's mismatch over its mean (margin bench, 16 samples at tt, design
-# notes, mismatch of G). A corner can explain a measured bandwidth when its
-# model needs G within three sigma of its own G at the default code.
+# Sigma of the downward trim margin, which is G's mismatch over its mean
+# (margin bench, 16 samples at tt; design notes, mismatch of G). A corner can
+# explain a measured bandwidth when its model needs G within three sigma of
+# its own G at the default code.
 G_SIGMA = 0.0082
 
 
@@ -84,6 +85,11 @@ class Chooser:
                    key=lambda code: max(self.maps[name].error(measured, code) for name in names))
 
 
+def corner_names():
+    """Corners of the filter's limits, in their order"""
+    return [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+
+
 def bounds(table):
     """Measured bandwidths where the chosen code changes, low to high"""
     low = min(m.bandwidth(RATIO_RANGE[1] * m.gains[DEFAULT_CODE]) for m in table.maps.values())
@@ -121,7 +127,7 @@ def main(arguments):
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--include", type=Path, default=INCLUDE)
     options = parser.parse_args(arguments)
-    names = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+    names = corner_names()
     files = [options.corners / f"corner_{name}.json" for name in names]
     try:
         maps = {name: Map(model.load_corner(path)) for name, path in zip(names, files)}

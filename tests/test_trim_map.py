@@ -5,8 +5,6 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-import tomllib
-
 import numpy as np
 import pytest
 
@@ -19,8 +17,6 @@ import trim_map as trim
 import trim_table
 
 TYPICAL = model.load_corner(ROOT / "model" / "corner_tt.json")
-CORNER_NAMES = [corner["name"] for corner in
-                tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())["corner"]]
 
 
 def load_generator():
@@ -31,9 +27,12 @@ def load_generator():
     return generator
 
 
-def bandwidth_at(code, ratio):
-    """Model bandwidth at the typical corner with every G scaled by ratio"""
-    d = model.design(TYPICAL, code)
+CORNER_NAMES = load_generator().corner_names()
+
+
+def bandwidth_at(code, ratio, corner=TYPICAL):
+    """Model bandwidth at a corner (typical unless named) with every G scaled by ratio"""
+    d = model.design(corner, code)
     return hz.figures(replace(d, gain=d.gain * ratio)).bw
 
 
@@ -83,14 +82,9 @@ def test_residual_inside_the_window_at_every_corner(name, ratio):
     corner = model.load_corner(ROOT / "model" / f"corner_{name}.json")
     print(f"G at {ratio:.4f} of the {name} corner's (about three sigma of G's mismatch at the ends), "
           "that corner's steps")
-
-    def bandwidth(code):
-        d = model.design(corner, code)
-        return hz.figures(replace(d, gain=d.gain * ratio)).bw
-
-    measured = bandwidth(trim.DEFAULT_CODE)
+    measured = bandwidth_at(trim.DEFAULT_CODE, ratio, corner)
     code = trim.code_for(measured)
-    after = bandwidth(code)
+    after = bandwidth_at(code, ratio, corner)
     print(f"{measured / 1e3:.1f} kHz at code {trim.DEFAULT_CODE}, {after / 1e3:.1f} kHz at code {code}")
     assert abs(after / 500e3 - 1) < 0.06
 

@@ -202,7 +202,7 @@ These items of the pending list stand open at the sign-off run:
 | Item | Reason |
 |---|---|
 | core:spec:gain_linearity | the same miss on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core |
-| peak_gain_goal | trim bench in the sign-off run of 2026-12-24 (extracted core, fifth cut): the peak gain after trim is 0.54 dB at slow against the goal of 0.5 dB (the specification's limit of 1 dB is met, and the other four corners lie within -0.39 to 0.05 dB); at slow the 300 mV impulse drives INP beyond the specified swing, where the 1 um CR1 input switch nearly turns off, which adds about 0.7 dB there, and a 3 um switch needed a stronger clock generator that broke the model's agreement (design notes, fifth cut, peak gain) |
+| peak_gain_goal | trim bench in the sign-off run of 2026-12-24 (extracted core, fifth cut): the peak gain after trim is 0.54 dB at slow against the goal of 0.5 dB (the specification's limit of 1 dB is met, and the other four corners lie within -0.12 to 0.05 dB); at slow the 300 mV impulse drives INP beyond the specified swing, where the 1 um CR1 input switch nearly turns off, which adds about 0.7 dB there, and a 3 um switch needed a stronger clock generator that broke the model's agreement (design notes, fifth cut, peak gain) |
 | test_trim_map_beyond_reach | tests/test_trim_map.py: G 4 % above typical lies beyond the downward reach of the trim from code 4 (2.5 % at tt), kept as an expected failure |
 | test_trim_map_far_below_typical | tests/test_trim_map.py: a typical part with G 4 % or 5 % below typical (five to six sigma of its mismatch) measures the bandwidth of a slow_hot part, whose trim steps are about 15 % smaller, takes the code that slow_hot needs and trims to 467 or 440 kHz in the model; kept as expected failures |
 | test_model_passive_equilibrium | tests/test_model.py: with G = 0 the noise sources hold X 3.3 % and Y 1.4 % above thermal equilibrium (test tolerance 2 %), because S2 and S4 leave X at the same edge and the model takes them as two independent kT/C sources; kept as an expected failure, and the noise row is an estimate |
