@@ -15,7 +15,7 @@ MISMATCH_CORNERS ?= slow,fast,slow_hot,fast_low
 MISMATCH_SAMPLES ?= 8
 comma := ,
 
-.PHONY: all setup build tables caps layout extract gains trim-map corner test response sim mismatch crossings datasheet signoff check clean
+.PHONY: all setup build tables caps layout extract gains trim-map corner start-state test response sim mismatch crossings datasheet signoff check clean
 
 all: build
 
@@ -63,6 +63,11 @@ corner: setup
 	$(RUN) signoff sim $(CONFIG) model --corner $(MAP_CORNERS) --samples 0 --out build/corner
 	for name in $(subst $(comma), ,$(MAP_CORNERS)); do cp build/corner/spec/model/$$name/corner.json model/corner_$$name.json; done
 	$(PYTHON) scripts/trim_map.py
+
+# the trim bench's start values, from its untrimmed runs at the five corners
+start-state: setup extract
+	$(RUN) signoff sim $(CONFIG) trim --corner $(MAP_CORNERS) --samples 0 --out build/start
+	$(PYTHON) scripts/start_state.py build/start/spec/trim --corners $(MAP_CORNERS)
 
 # measurement and model tests
 test: setup $(PYLIB)/gdstk

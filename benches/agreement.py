@@ -27,9 +27,9 @@ def main():
         predicted = model.figures(model.load_corner(path), trim.DEFAULT_CODE)
 
         # the filter's impulse response at the same code
-        lead = trim.first_lead(os.environ.get("SIGNOFF_SEED", ""), env["vdd"], env["temp"])
-        measured, _ = trim.simulate(trim.DEFAULT_CODE, env["work"] / "response", env["header"],
-                                    env["netlist"], lead)
+        first = trim.first_run(os.environ.get("SIGNOFF_SEED", ""), os.environ.get("SIGNOFF_PROCESS", ""),
+                               env["vdd"], env["temp"], env["corner"])
+        measured, _ = trim.untrimmed_run(env["work"] / "response", env["header"], env["netlist"], *first)
     except (blocks.BlockError, model.CornerError, trim.BenchError, response_post.MeasurementError,
             ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)

@@ -79,15 +79,16 @@ def printed(text, names, source):
 
 # gain at the end of phase 1
 
-def schedule(vdd):
-    """Trim-pin and input waveforms: two periods at -STEP, two at +STEP, every code"""
+def schedule(vdd, codes=range(CODES)):
+    """Trim-pin and input waveforms: two periods at -STEP, two at +STEP, at each
+    code in turn, the first code's pins already set in the warm-up"""
     per_code = 2 * PERIODS_PER_LEVEL
-    stop = (WARMUP_PERIODS + CODES * per_code) * PERIOD
-    pins = [[(0.0, 0.0)] for _ in range(4)]
+    stop = (WARMUP_PERIODS + len(codes) * per_code) * PERIOD
+    pins = [[(0.0, vdd * ((codes[0] >> bit) & 1))] for bit in range(4)]
     inputs = [(0.0, -STEP)]
     level = -STEP
-    for code in range(CODES):
-        start = (WARMUP_PERIODS + code * per_code) * PERIOD + EDGE
+    for turn, code in enumerate(codes):
+        start = (WARMUP_PERIODS + turn * per_code) * PERIOD + EDGE
         for bit in range(4):
             value = vdd * ((code >> bit) & 1)
             if value != pins[bit][-1][1]:
@@ -104,9 +105,10 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def phase_gain(header, netlist, folder, vdd):
-    """G at every code where phase 1 ends, and the CRf plate's step as its switch opens"""
-    pins, inputs, stop = schedule(vdd)
+def phase_gain(header, netlist, folder, vdd, codes=range(CODES)):
+    """G where phase 1 ends at the given codes (None at the others), and the
+    CRf plate's step as its switch opens"""
+    pins, inputs, stop = schedule(vdd, codes)
     extra = [f"VT{bit} t{bit}src 0 {pwl(points)}" for bit, points in enumerate(pins)]
     extra += [f"VDIF dif 0 {pwl(inputs)}", f".param stop={stop:.6g}", ".csparam stop={stop}"]
     simulate(deck_text(ROOT / "benches" / "phase_gain.sp", header, netlist, extra), folder, "phase_gain")
@@ -124,19 +126,36 @@ def phase_gain(header, netlist, folder, vdd):
             raise BlockError(f"phase_gain: {len(chosen)} phase edges in period {period}")
         return float(np.interp(chosen[0], time, data[wave]))
 
-    gains, plates = [], []
-    for code in range(CODES):
-        first = WARMUP_PERIODS + code * 2 * PERIODS_PER_LEVEL
+    gains, plates = [None] * CODES, []
+    for turn, code in enumerate(codes):
+        first = WARMUP_PERIODS + turn * 2 * PERIODS_PER_LEVEL
         low = first + PERIODS_PER_LEVEL - 1
         high_period = first + 2 * PERIODS_PER_LEVEL - 1
         step_in = at(ends, high_period, "vin") - at(ends, low, "vin")
         if abs(step_in) < STEP:
             raise BlockError(f"phase_gain: the input moved {step_in:.4f} V at code {code}")
         step_out = at(ends, high_period, "vout") - at(ends, low, "vout")
-        gains.append(step_out / step_in)
+        gains[code] = step_out / step_in
         plates.append((at(gaps, high_period, "rf") - at(gaps, low, "rf")) / step_out)
     return dict(gain_by_code=gains, sample_rf=float(np.mean(plates)),
                 vcmi=float(data["vcmi"][-1]), output_cm=float(data["ocm"][-1]))
+
+
+def phase_gain_apart(header, netlist, folder, vdd, codes):
+    """G at a few codes, each from a run of its own that starts at that code
+
+    G drifts for tens of periods after the trim pins move: at tt G at code 15
+    read 0.17 % high two periods after a step from code 4, against 0.02 % in
+    the sixteen-code run, where each step is one code. A run that starts at
+    its code has no step. The CRf plate's step is the mean of the runs, and the
+    levels are those of the last.
+    """
+    runs = [phase_gain(header, netlist, folder / f"code{code}", vdd, (code,)) for code in codes]
+    gains = [None] * CODES
+    for code, run in zip(codes, runs):
+        gains[code] = run["gain_by_code"][code]
+    return dict(gain_by_code=gains, sample_rf=float(np.mean([run["sample_rf"] for run in runs])),
+                vcmi=runs[-1]["vcmi"], output_cm=runs[-1]["output_cm"])
 
 
 # amplifier ports, transfer and noise
@@ -495,9 +514,13 @@ def _branch_run(header, netlist, folder, levels, output_ohm, floating):
     return ratios
 
 
-def corner_file(header, netlist, work, corner, vdd, temp, vcm):
-    """Every block simulation at a corner, as the model's corner file"""
-    gain = phase_gain(header, netlist, work / "phase_gain", vdd)
+def corner_file(header, netlist, work, corner, vdd, temp, vcm, codes=range(CODES)):
+    """Every block simulation at a corner, as the model's corner file, with G
+    at the given codes and null at the others, each code then run apart"""
+    if list(codes) == list(range(CODES)):
+        gain = phase_gain(header, netlist, work / "phase_gain", vdd)
+    else:
+        gain = phase_gain_apart(header, netlist, work / "phase_gain", vdd, codes)
     amp = amplifier(header, netlist, work / "amplifier")
 
     # DC levels of the filter's nodes for the switch junctions and channels
@@ -537,9 +560,9 @@ def environment():
         raise BlockError(f"{missing} is not set; run this bench through signoff") from None
 
 
-def write_corner(env):
+def write_corner(env, codes=range(CODES)):
     """Every block simulation at the corner, written to the run's own corner file"""
-    corner = corner_file(**env)
+    corner = corner_file(**env, codes=codes)
     path = env["work"] / "corner.json"
     path.write_text(json.dumps(corner, indent=1) + "\n")
     print(f"blocks: wrote {path}", flush=True)

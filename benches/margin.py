@@ -16,6 +16,10 @@ import blocks
 import filter as model
 import trim_map
 
+# G at the end codes and the default code is all that the bench reads, so the
+# block simulation of G steps through these three codes alone.
+CODES = tuple(sorted({0, trim_map.DEFAULT_CODE, model.CODES - 1}))
+
 
 def margins(corner, default_code=trim_map.DEFAULT_CODE):
     """Figures of the bench from a corner: G*, G at the end codes and at the default code"""
@@ -33,11 +37,12 @@ def margins(corner, default_code=trim_map.DEFAULT_CODE):
 
 def main():
     # The amplifier noise and the gain polynomial come along with the other
-    # blocks, because together they take about a second of the run.
+    # blocks, because together they take about a second of the run; G at the
+    # three codes takes about 7 s, against 32 s for the sixteen.
     try:
         env = blocks.environment()
-        _, path = blocks.write_corner(env)
-        corner = model.load_corner(path)
+        _, path = blocks.write_corner(env, CODES)
+        corner = model.load_corner(path, CODES)
     except (blocks.BlockError, model.CornerError) as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1

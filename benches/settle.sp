@@ -8,8 +8,9 @@ Amplifier settling into the filter load
 * the same until the clock falls, so the output at the end of the phase is read from
 * the held run. In the normal run the switches' signal-dependent channel charge
 * already moves the output before P1 reaches 95 %, and the filter model carries that
-* charge on its own. The three runs repeat at the default code and at the codes that
-* switch on the long trim devices, which still settle where the phase ends.
+* charge on its own. The held run repeats at the default code and at the codes that
+* switch on the long trim devices, which still settle where the phase ends; the phase
+* edges, which no trim pin moves, come from the default code's runs.
 
 .include ../cells/caps.spice
 .include default_code.spice
@@ -126,30 +127,29 @@ set mv = "_mv"
 set pct = "_pct"
 
 * Every measure starts from an out-of-range value, since a failed one keeps the value
-* that it had. A code with a failed measure prints no error, and neither does the bench.
+* that it had. A failed measure prints no error, and neither does the bench.
+* The clock generator sees no trim pin, so the phase edges are found once, at the
+* default code, and the held run alone repeats at the other codes.
 set worst = 0
-set failed = 0
-foreach c $settle_codes
-  alterparam code = $c
+set failed = 1
 
-  * find where phase 1 of the fifth cycle starts at this corner
-  destroy all
-  alterparam tstep = $&tguess
-  alterparam hold = 0
-  reset
-  tran 5p 43n
-  let half = 0.5*v(vdd)[0]
-  let tstart = 1e30
-  meas tran tstart when v(p1)=$&half rise=5
-  if tstart > 1e29
-    echo "settle: no phase 1 edge at code $c"
-    set failed = 1
-    continue
-  end
+* find where phase 1 of the fifth cycle starts at this corner
+destroy all
+alterparam tstep = $&tguess
+alterparam hold = 0
+reset
+tran 5p 43n
+let half = 0.5*v(vdd)[0]
+let tstart = 1e30
+meas tran tstart when v(p1)=$&half rise=5
+if tstart > 1e29
+  echo "settle: no phase 1 edge"
+else
   let tedge = tstart - 25p
   set tedge_run = "$&tedge"
 
-  * normal clock, step centred on the phase 1 edge, output at the end of that phase
+  * normal clock at the default code, step centred on the phase 1 edge, output at
+  * the end of that phase
   destroy all
   alterparam tstep = $tedge_run
   reset
@@ -159,56 +159,55 @@ foreach c $settle_codes
   let top = 0.95*v(vdd)[0]
   let tstart = 1e30
   let tend = 1e30
+  let vedge = 1e30
   meas tran tstart when v(p1)=$&half rise=5
   meas tran tend when v(p1)=$&top fall=5
-  if tstart > 1e29 or tend > 1e29
-    echo "settle: no phase 1 start or end at code $c"
-    set failed = 1
-    continue
-  end
-  let vbefore = 1e30
-  let vedge = 1e30
-  meas tran vbefore find od at=$tedge_run
   meas tran vedge find od at=$&tend
-  if vbefore > 1e29 or vedge > 1e29
-    echo "settle: no output before the step or at the end of the phase at code $c"
-    set failed = 1
-    continue
-  end
-  if $c = $&default_code
+  if tstart > 1e29 or tend > 1e29 or vedge > 1e29
+    echo "settle: no phase 1 start or end, or no output at the end of the phase"
+  else
     let startns = tstart*1e9
     let endns = tend*1e9
     echo "phase_start_ns = $&startns"
     echo "phase_end_ns = $&endns"
+    set tend_run = "$&tend"
+    set vedge_run = "$&vedge"
+    set failed = 0
   end
-  set tend_run = "$&tend"
-  set vedge_run = "$&vedge"
-  set vbefore_run = "$&vbefore"
+end
 
-  * clock held high, CRf stays on the output
-  destroy all
-  alterparam tstep = $tedge_run
-  alterparam hold = 1
-  reset
-  tran 5p 90n
-  let od = v(outp) - v(outn)
-  let vfinal = 1e30
-  let vend = 1e30
-  meas tran vfinal find od at=85n
-  meas tran vend find od at=$tend_run
-  if vfinal > 1e29 or vend > 1e29
-    echo "settle: no final output or no output at the end of the phase at code $c"
-    set failed = 1
-    continue
-  end
-  let stepmv = 1e3*(vfinal - $vbefore_run)
-  let err = 100*abs(vend - vfinal)/abs(vfinal - $vbefore_run)
-  let edge = 100*abs($vedge_run - vfinal)/abs(vfinal - $vbefore_run)
-  echo "output_step_code$c$mv = $&stepmv"
-  echo "error_code$c$pct = $&err"
-  echo "edge_error_code$c$pct = $&edge"
-  if err > $worst
-    set worst = "$&err"
+* clock held high, CRf stays on the output, at each code
+if $failed = 0
+  foreach c $settle_codes
+    alterparam code = $c
+    destroy all
+    alterparam tstep = $tedge_run
+    alterparam hold = 1
+    reset
+    tran 5p 90n
+    let od = v(outp) - v(outn)
+    let vbefore = 1e30
+    let vfinal = 1e30
+    let vend = 1e30
+    meas tran vbefore find od at=$tedge_run
+    meas tran vfinal find od at=85n
+    meas tran vend find od at=$tend_run
+    if vbefore > 1e29 or vfinal > 1e29 or vend > 1e29
+      echo "settle: no output before the step, at the end of the phase or at the end at code $c"
+      set failed = 1
+      continue
+    end
+    let stepmv = 1e3*(vfinal - vbefore)
+    let err = 100*abs(vend - vfinal)/abs(vfinal - vbefore)
+    echo "output_step_code$c$mv = $&stepmv"
+    echo "error_code$c$pct = $&err"
+    if $c = $&default_code
+      let edge = 100*abs($vedge_run - vfinal)/abs(vfinal - vbefore)
+      echo "edge_error_code$c$pct = $&edge"
+    end
+    if err > $worst
+      set worst = "$&err"
+    end
   end
 end
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # Trim bench: untrimmed response, code from the map, trimmed response
 
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,13 +25,14 @@ DECK = ROOT / "benches" / "response.sp"
 DEFAULT_CODE = trim_map.DEFAULT_CODE
 
 # lead-in where the run starts near its operating point
-# A run without mismatch at 1.2 V and 27 C starts from the deck's start values,
-# which were taken there, and a trimmed run starts from the end state of the
-# untrimmed one, so both need little more than the 1 us baseline. Every other
-# untrimmed run keeps the deck's lead-in: at 1.08 V the start values are tens
-# of millivolts off and a short lead-in failed the baseline check.
+# A run without mismatch starts from the end state of an earlier untrimmed run
+# at its own corner, from the table that make start-state writes, and a trimmed
+# run starts from the end state of the untrimmed one, so both need little more
+# than the 1 us baseline. A mismatch sample, or a corner that the table lacks,
+# keeps the deck's lead-in: at 1.08 V the deck's start values are tens of
+# millivolts off and a short lead-in failed the baseline check.
 SHORT_LEAD = "1.2u"
-TYPICAL = (1.2, 27.0)
+START_STATE = ROOT / "benches" / "start_state.json"
 
 STATE = ("xp", "xn", "yp", "yn", "vcmi", "loadp", "loadn")
 STATE_LINE = re.compile(r"(?m)^(\w+)_end\s*=\s*(\S+)\s*$")
@@ -66,10 +69,25 @@ def end_state(text):
     return found
 
 
-def first_lead(seed, vdd, temp):
-    """Lead-in of the untrimmed run, None for the deck's own"""
-    typical = abs(float(vdd) - TYPICAL[0]) < 1e-6 and abs(float(temp) - TYPICAL[1]) < 1e-6
-    return SHORT_LEAD if typical and not seed.strip() else None
+def start_values(process, vdd, temp, corner, path=START_STATE):
+    """Start values of the floating nodes for an untrimmed run without mismatch,
+    None where the table has no entry for these conditions at the default code"""
+    try:
+        data = json.loads(Path(path).read_text())
+        entry = data["corners"].get(corner) if data["default_code"] == DEFAULT_CODE else None
+        if entry is None:
+            return None
+        same = (entry["process"] == process and abs(entry["vdd"] - float(vdd)) < 1e-6
+                and abs(entry["temp"] - float(temp)) < 1e-6)
+        return {name: float(entry["state"][name]) for name in STATE} if same else None
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"the start values in {path} cannot be read: {error!r}") from None
+
+
+def first_run(seed, process, vdd, temp, corner, path=START_STATE):
+    """Lead-in and start values of the untrimmed run, None for the deck's own"""
+    start = None if seed.strip() else start_values(process, vdd, temp, corner, path)
+    return (SHORT_LEAD, start) if start else (None, None)
 
 
 def simulate(code, folder, header, netlist, lead=None, start=None):
@@ -90,21 +108,39 @@ def simulate(code, folder, header, netlist, lead=None, start=None):
     return response_post.measure(folder / "response.dat"), end_state(text)
 
 
+def untrimmed_run(work, header, netlist, lead, start):
+    """The run at the default code; one that started from the table's values
+    and failed a check of its record runs again with the deck's lead-in"""
+    try:
+        return simulate(DEFAULT_CODE, work / "untrimmed", header, netlist, lead, start)
+    except response_post.MeasurementError as error:
+        if start is None:
+            raise
+        print(f"trim: {error}, from the start values of {START_STATE.name}, which make start-state "
+              "writes anew; running again with the deck's lead-in, the first run kept in untrimmed_stale",
+              flush=True)
+        shutil.rmtree(work / "untrimmed_stale", ignore_errors=True)
+        (work / "untrimmed").rename(work / "untrimmed_stale")
+        return simulate(DEFAULT_CODE, work / "untrimmed", header, netlist)
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         work = Path(os.environ["SIGNOFF_DIR"])
         seed = os.environ.get("SIGNOFF_SEED", "")
+        process = os.environ["SIGNOFF_PROCESS"]
         vdd = os.environ["SIGNOFF_VDD"]
         temp = os.environ["SIGNOFF_TEMP"]
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"trim: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
 
     try:
         # measure at the default code
-        untrimmed, state = simulate(DEFAULT_CODE, work / "untrimmed", header, netlist, first_lead(seed, vdd, temp))
+        untrimmed, state = untrimmed_run(work, header, netlist, *first_run(seed, process, vdd, temp, corner))
         bandwidth = untrimmed["bw_khz"] * 1e3
         print(f"trim: untrimmed bandwidth {untrimmed['bw_khz']:.2f} kHz", flush=True)
 

@@ -68,8 +68,21 @@ def _list(path, data, key, length=None):
     return [_number(path, f"{key}[{k}]", value) for k, value in enumerate(values)]
 
 
-def load_corner(path):
-    """Read and check a corner file, naming the file in every error"""
+def _gains(path, data, codes):
+    """G by code, a number at each of the given codes and None at the others,
+    whose block simulation did not run"""
+    values = data.get("gain_by_code")
+    if not isinstance(values, list) or len(values) != CODES:
+        raise CornerError(f"{path}: gain_by_code is not a list of {CODES} values")
+    gains = [None] * CODES
+    for code in codes:
+        gains[code] = _number(path, f"gain_by_code[{code}]", values[code])
+    return gains
+
+
+def load_corner(path, codes=range(CODES)):
+    """Read and check a corner file, naming the file in every error; G must be
+    there at the given codes"""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -87,14 +100,14 @@ def load_corner(path):
     numbers = {key: _number(path, key, data[key]) for key in NUMBERS}
     corner = Corner(
         name=data["corner"],
-        gain_by_code=_list(path, data, "gain_by_code", CODES),
+        gain_by_code=_gains(path, data, codes),
         polynomial=_list(path, data, "polynomial"),
         drawn_ff=_table(path, data, "drawn_ff", ARRAYS),
         parasitic_ff=_table(path, data, "parasitic_ff", PARASITICS),
         steps=_table(path, data, "steps", STEPS),
         **numbers,
     )
-    if any(gain <= 0 for gain in corner.gain_by_code):
+    if any(gain is not None and gain <= 0 for gain in corner.gain_by_code):
         raise CornerError(f"{path}: a gain is not positive")
     if any(value <= 0 for value in corner.drawn_ff.values()):
         raise CornerError(f"{path}: a drawn capacitor is not positive")
@@ -110,6 +123,8 @@ def design(corner, code):
     """
     if not 0 <= code < CODES:
         raise ValueError(f"code {code} is not a trim code")
+    if corner.gain_by_code[code] is None:
+        raise CornerError(f"corner {corner.name} holds no G at code {code}")
     drawn = {name: value * FEMTO for name, value in corner.drawn_ff.items()}
     parasitic = {name: value * FEMTO for name, value in corner.parasitic_ff.items()}
     reverse = corner.output_input_cap_ff * FEMTO

@@ -11,9 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import blocks
 import design
 import filter as model
 import margin
+import trim_map
 
 IDEAL = ROOT / "tests" / "cases" / "model" / "ideal.json"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -77,8 +79,24 @@ def test_garbled_corner_file_fails(monkeypatch, tmp_path, capsys):
     path = tmp_path / "corner.json"
     path.write_text(json.dumps(data))
     monkeypatch.setattr(margin.blocks, "environment", lambda: {})
-    monkeypatch.setattr(margin.blocks, "write_corner", lambda env: (data, path))
+    monkeypatch.setattr(margin.blocks, "write_corner", lambda env, codes: (data, path))
     assert margin.main() == 1
     error = capsys.readouterr().err
     print(f"  {error.strip()}")
     assert "gain_by_code" in error
+
+
+def test_bench_reads_the_end_codes_and_the_default():
+    print(f"the margin bench simulates G at codes {margin.CODES}")
+    assert margin.CODES == tuple(sorted({0, trim_map.DEFAULT_CODE, model.CODES - 1}))
+
+
+def test_run_of_one_code_starts_at_that_code():
+    print("a phase-gain run of code 15 alone holds every trim pin high from the start")
+    pins, inputs, stop = blocks.schedule(1.2, (15,))
+    assert all(points == [(0.0, 1.2)] for points in pins)
+    assert stop == pytest.approx((blocks.WARMUP_PERIODS + 2 * blocks.PERIODS_PER_LEVEL) * blocks.PERIOD)
+    print("  and the sixteen-code run starts at code 0 and steps one code at a time")
+    pins, _, stop = blocks.schedule(1.2)
+    assert all(points[0] == (0.0, 0.0) for points in pins)
+    assert stop == pytest.approx((blocks.WARMUP_PERIODS + 16 * 2 * blocks.PERIODS_PER_LEVEL) * blocks.PERIOD)

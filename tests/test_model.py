@@ -203,6 +203,28 @@ def test_bad_value_fails(tmp_path, key, value):
     refused(damaged(tmp_path, key, value))
 
 
+def test_corner_with_some_codes(tmp_path):
+    print("a corner file with G at codes 0, 4 and 15 alone loads for those codes")
+    gains = [None] * model.CODES
+    gains[0], gains[4], gains[15] = 1.27, 1.30, 1.39
+    path = damaged(tmp_path, "gain_by_code", gains)
+    corner = model.load_corner(path, (0, 4, 15))
+    assert corner.gain_by_code == gains
+    assert model.design(corner, 4).gain == 1.30
+    with pytest.raises(model.CornerError) as caught:
+        model.design(corner, 7)
+    print(f"  code 7: {caught.value}")
+    print("  and the same file is refused where every code is needed")
+    refused(path)
+
+
+def test_corner_missing_a_needed_code_fails(tmp_path):
+    print("a corner file without G at code 15 is refused where code 15 is needed")
+    gains = [1.27] * 15 + [None]
+    with pytest.raises(model.CornerError):
+        model.load_corner(damaged(tmp_path, "gain_by_code", gains), (0, 4, 15))
+
+
 @pytest.mark.parametrize("text", [b'{"corner": "tt", "vdd": 1.2,', b"", b"corner tt\n", b"\xff\xfe\x00{",
                                   b"[1.2, 27.0]"])
 def test_garbled_file_fails(tmp_path, text):

@@ -1,6 +1,8 @@
 # Trim bench helpers
 
+import json
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,16 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim as bench
 
-END_LOG = """Circuit: impulse response of the filter
-No. of Data Rows : 93030
-xp_end = 7.433729702363e-01
-xn_end = 7.406237750197e-01
-yp_end = 3.340616911406e-01
-yn_end = 3.346122200595e-01
-vcmi_end = 3.500026299529e-01
-loadp_end = 8.080064731011e-01
-loadn_end = 8.052056303083e-01
-"""
+# the end of an untrimmed run's log, with the floating nodes' end values
+END_LOG = (ROOT / "tests" / "cases" / "trim" / "end_state.log").read_text()
 
 
 def test_deck_sets_the_code_last_and_resolves_includes():
@@ -71,12 +65,58 @@ def test_missing_end_value_fails():
         bench.end_state(text)
 
 
-def test_only_a_typical_run_without_mismatch_gets_the_short_lead_in():
-    print("lead-in of the untrimmed run with and without a seed, at and off typical")
-    assert bench.first_lead("", "1.2", "27") == bench.SHORT_LEAD
-    assert bench.first_lead("2", "1.2", "27") is None
-    assert bench.first_lead("", "1.08", "27") is None
-    assert bench.first_lead("", "1.2", "85") is None
+def start_table(tmp_path, default_code=bench.DEFAULT_CODE):
+    """A table of start values for tt and slow"""
+    state = bench.end_state(END_LOG)
+    data = dict(generated_by="test", default_code=default_code, corners=dict(
+        tt=dict(process="tt", vdd=1.2, temp=27.0, state=state),
+        slow=dict(process="ss", vdd=1.08, temp=-20.0, state=state)))
+    path = tmp_path / "start_state.json"
+    path.write_text(json.dumps(data))
+    return path, state
+
+
+def test_only_a_run_without_mismatch_at_a_corner_of_the_table_gets_the_short_lead_in(tmp_path):
+    print("lead-in of the untrimmed run with and without a seed, at corners in and out of the table")
+    path, state = start_table(tmp_path)
+    assert bench.first_run("", "tt", "1.2", "27", "tt", path) == (bench.SHORT_LEAD, state)
+    assert bench.first_run("", "ss", "1.08", "-20", "slow", path) == (bench.SHORT_LEAD, state)
+    assert bench.first_run("2", "tt", "1.2", "27", "tt", path) == (None, None)
+    assert bench.first_run("", "ff", "1.32", "85", "fast", path) == (None, None)
+    print("  a corner of the same name at other conditions, such as a crossing, is not in the table")
+    assert bench.first_run("", "ss", "1.08", "85", "slow", path) == (None, None)
+    assert bench.first_run("", "ff", "1.08", "-20", "slow", path) == (None, None)
+
+
+def test_table_at_another_default_code_is_not_used(tmp_path):
+    print("end states taken at another default code give the deck's lead-in")
+    path, _ = start_table(tmp_path, bench.DEFAULT_CODE + 1)
+    assert bench.first_run("", "tt", "1.2", "27", "tt", path) == (None, None)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"default_code": 4}', '{"default_code": 4, "corners": '
+                                  '{"tt": {"process": "tt", "vdd": 1.2, "temp": 27, "state": {"xp": 0.7}}}}'])
+def test_unreadable_table_fails(tmp_path, text):
+    print(f"a table holding {text[:40]!r} stops the bench")
+    path = tmp_path / "start_state.json"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match="start values"):
+        bench.first_run("", "tt", "1.2", "27", "tt", path)
+
+
+def test_missing_table_fails(tmp_path):
+    print("a missing table stops the bench")
+    with pytest.raises(bench.BenchError, match="start values"):
+        bench.first_run("", "tt", "1.2", "27", "tt", tmp_path / "absent.json")
+
+
+def test_published_table_has_the_five_corners():
+    print("the committed table holds an end state at the default code for every corner of the limits")
+    data = json.loads(bench.START_STATE.read_text())
+    assert data["default_code"] == bench.DEFAULT_CODE
+    limits = tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())
+    for name in [corner["name"] for corner in limits["corner"]]:
+        assert set(data["corners"][name]["state"]) == set(bench.STATE)
 
 
 def test_simulator_failures_are_recognised():

@@ -94,7 +94,7 @@ make check       # generated files, tests, then signoff run on every configurati
 
 `make response` draws the gain of the response that the trim bench judged, trimmed or at the default code, in `build/response/response_tt.png`.
 
-`make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at the five corners, copies their corner files to `model/corner_<name>.json` and rebuilds the trim map from them, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
+`make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at the five corners, copies their corner files to `model/corner_<name>.json` and rebuilds the trim map from them, `make start-state` runs the trim bench at the five corners and writes `benches/start_state.json`, the end states from which its untrimmed runs without mismatch start with a short lead-in, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
 
 `make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make extract` the core's layout, extraction and merged netlist, `make caps` the capacitor arrays from the model (and the ideal corner file of the model tests), and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
