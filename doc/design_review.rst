@@ -192,6 +192,25 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - Short lead-in at typical from settled start values, trimmed run from the
        untrimmed run's end state; merged extracted fingers.
      - Run times in ``doc/design-notes.md``.
+   * - The trim bench's start values, typed in once at tt, had fallen 13 mV
+       behind the load copy's X, and the short run at tt read the bandwidth
+       0.1 % wide; at slow_hot the deck's 4.5 us lead-in left the bandwidth
+       0.08 % off. Found while cutting the run time.
+     - minor
+     - Every untrimmed run without mismatch starts from the end state of an
+       earlier run at its own corner, which ``make start-state`` writes. A
+       run whose start fails the baseline check runs again with the deck's
+       lead-in.
+     - ``tests/test_trim_bench.py``, ``tests/test_start_state.py``; the trim
+       bench at the five corners each way (design notes, run time).
+   * - The margin bench read G at code 15 0.17 % high when one run stepped
+       from code 4 to code 15, because G drifts for tens of periods after
+       the trim pins move. Found while cutting the run time.
+     - minor
+     - Each of the three codes that the bench reads runs on its own, from
+       an operating point at that code.
+     - ``tests/test_margin.py``; rows ``trim_margin_down`` and
+       ``trim_margin_up``.
    * - ``make response`` ran the eight mismatch samples as well.
      - minor
      - ``--samples 0`` in ``make response`` and ``make sim``.
@@ -272,7 +291,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - X from the core's operating point. The end of the phase is read on the
        run whose clock is held high, so the switches' channel charge, which
        the model carries, is not counted as settling. The normal run's
-       figure is printed as well and reaches 0.119 % at slow.
+       figure is printed as well at the default code; at the worst code it
+       reached 0.119 % at slow.
      - Row ``settling`` (0.1 %) at five corners and five codes.
    * - The impulse of the response bench drives INP to 0.40 V, beyond the
        specified swing, where the CR1 input switch nearly turns off at slow,

@@ -26,24 +26,24 @@ The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.p
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_low | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after trim | 980 to 1020 kHz | 1001.3 | 999.8 | 1003.0 | 999.8 | 1002.3 | extracted core | T |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 497.3 | 514.9 | 500.5 | 514.2 | 498.3 | extracted core | T |
-| -3 dB bandwidth at code 4 (reported) | none | 497.3 | 538.8 | 500.5 | 619.8 | 588.4 | extracted core || T |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 492.2 to 513.1 | | | | | extracted core || T |
-| Peak gain after trim | -1 to 1 dB | 0.05 | 0.54 | 0.05 | -0.12 | 0.04 | extracted core | T |
-| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.02 |  |  |  |  | extracted core || T |
-| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.013 | 0.035 | 0.008 | 0.031 | 0.005 | extracted core || T |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 | extracted core || T |
-| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.373 |  |  |  |  | extracted core || T |
-| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.35 |  |  |  |  | model against the extracted core || T |
-| Downward trim margin, nominal | at least 0 % | 2.54 | 3.33 | 2.71 | 5.20 | 4.53 | model from block simulations of the extracted core || T |
-| Upward trim margin, nominal | at least 0 % | 6.31 | 5.03 | 6.49 | 2.20 | 3.44 | model from block simulations of the extracted core || T |
-| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.2 | -95.8 | -78.8 | -75.0 | -114.8 | model | T |
-| In-band output noise (stretch, estimate) | at most 400 uVrms | 343 | 302 | 380 | 359 | 377 | model | T |
-| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -0.22 (open) | | 0.29 | 2.62 | | model from block simulations of the extracted core || T |
-| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 4.08 | | 4.53 | 0.20 | | model from block simulations of the extracted core || T |
+| Centre frequency after trim | 980 to 1020 kHz | 1000.1 | 999.8 | 1002.9 | 999.8 | 1002.3 | extracted core | U |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 496.8 | 514.9 | 500.4 | 514.2 | 498.3 | extracted core | U |
+| -3 dB bandwidth at code 4 (reported) | none | 496.8 | 538.7 | 500.4 | 619.4 | 588.4 | extracted core | U |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 492.2 to 513.1 | | | | | extracted core | U |
+| Peak gain after trim | -1 to 1 dB | 0.06 | 0.54 | 0.05 | -0.12 | 0.04 | extracted core | U |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.02 |  |  |  |  | extracted core | U |
+| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.013 | 0.035 | 0.008 | 0.031 | 0.005 | extracted core | U |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 | extracted core | U |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.373 |  |  |  |  | extracted core | U |
+| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.25 |  |  |  |  | model against the extracted core | U |
+| Downward trim margin, nominal | at least 0 % | 2.54 | 3.29 | 2.73 | 5.19 | 4.53 | model from block simulations of the extracted core | U |
+| Upward trim margin, nominal | at least 0 % | 6.32 | 5.11 | 6.41 | 2.20 | 3.39 | model from block simulations of the extracted core | U |
+| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.2 | -95.8 | -78.8 | -75.0 | -114.8 | model | U |
+| In-band output noise (stretch, estimate) | at most 400 uVrms | 343 | 302 | 380 | 359 | 377 | model | U |
+| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -0.21 (open) | | 0.25 | 2.60 | | model from block simulations of the extracted core | U |
+| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 4.10 | | 4.42 | 0.19 | | model from block simulations of the extracted core | U |
 
-The run T is the sign-off inside `.ci/run` (`make check`, which runs `signoff run` on `signoff/biquad.toml` and `signoff/core.toml`) on a fresh clone of commit 5a754c9 on 2026-12-24, the design as committed. It ended `SIGNOFF OPEN` for the filter and the core, with every miss on the pending list. The gain deviation at slow_hot (2.002 %) and the downward trim margin at tt (-0.22 % at three sigma) miss and are listed with their attempts, and the peak gain at slow (0.54 dB) meets the limit but not the goal of 0.5 dB. `make mismatch` of the same day, with the same map, trimmed every one of the eight samples at slow, fast, slow_hot and fast_low to 490.9 to 517.6 kHz (`doc/mismatch.md`); three samples at slow peak at 1.18 to 1.36 dB, above the goal of 1 dB for every sample (listed). `make crossings` at the three crossings left is in `doc/design-notes.md`. The last `.ci/run`, on a fresh clone of commit b246db7 with an empty HOME, gave the same figures in every row, ended `SIGNOFF OPEN` for both, and took 38.8 minutes and 260 CPU-minutes on 8 cores, over the 220 CPU-minutes of the project's bar (listed).
+The run U is the sign-off inside `.ci/run` (`make check`, which runs `signoff run` on `signoff/biquad.toml` and `signoff/core.toml`) on a fresh clone of commit 9b07c6d on 2026-12-24, with an empty HOME and nothing else running, the design as committed. It ended `SIGNOFF OPEN` for the filter and the core, with every miss on the pending list, and the whole `.ci/run` took 29.1 minutes of wall time and 192 CPU-minutes of user time on 8 cores (`/usr/bin/time -v`), within the project's bars of 40 minutes and 220 CPU-minutes. The gain deviation at slow_hot (2.002 %) and the downward trim margin at tt (-0.21 % at three sigma) miss and are listed with their attempts, and the peak gain at slow (0.54 dB) meets the limit but not the goal of 0.5 dB. Against the run T of commit 5a754c9, the design is the same and three benches changed (design notes, run time): the trim bench starts each corner from its own end state, which moved the typical bandwidth from 497.3 to 496.8 kHz and the model agreement from 0.35 % to 0.25 %, and the margin bench simulates G at its three codes apart, which moved the margins by up to 0.04 %. `make mismatch` of 2026-12-24, on the same design and map before those bench changes, trimmed every one of the eight samples at slow, fast, slow_hot and fast_low to 490.9 to 517.6 kHz (`doc/mismatch.md`); three samples at slow peak at 1.18 to 1.36 dB, above the goal of 1 dB for every sample (listed). `make crossings` at the three crossings left is in `doc/design-notes.md`.
 
 The filter has no synthesised logic. The clock generator and the trim inverters are transistors in the filter's own netlist, so there is no OpenROAD flow and no logic fault. `signoff/pending` lists every row that is not met, with its figure and reason. [The datasheet](doc/datasheet.md) has every row at every corner, the mismatch samples, the crossings of the ranges, the trim procedure and the layout, generated by `make datasheet` from the last sign-off run and the recorded runs.
 

@@ -21,7 +21,7 @@ The core is the amplifier and the bias together. It is the block that is drawn (
 
 ## Operating point and headroom
 
-All figures are from the extracted core at code 4, the linearity bench of the sign-off run T of 2026-12-24 (README), on the fifth cut.
+All figures are from the extracted core at code 4, the linearity bench of the sign-off run U of 2026-12-24 (README), on the fifth cut.
 
 | Quantity | tt | slow | fast | slow_hot | fast_low |
 |---|---|---|---|---|---|
@@ -73,10 +73,10 @@ A part trims into the window when the G that puts its bandwidth at 500 kHz (G*) 
 
 - Spread. G at code 4 spans -2.92 % (slow_hot) to +0.29 % (fast) of its typical value over the five corners.
 - Mismatch. The sigma of the downward margin at tt was 0.93 % before the reference mirrors were doubled and is about 0.8 % now (16 samples), 0.51 % of the earlier figure from the mirrors of the bench current and the two PMOS references, 0.43 % from the followers, their sources and the fold, 0.23 % from the replica loop and 0.17 % from the pair and degeneration (breakdown in `doc/design-notes.md`, fifth cut).
-- Reach. The trim devices are 12 % wider than in the fourth cut, and the nominal margins are 2.54 % downward at tt, 2.71 % at fast and 2.20 % upward at slow_hot.
-- Result. Over 16 samples the mean less three sigma is -0.22 % downward at tt (listed), 0.29 % at fast, and 0.20 % upward at slow_hot.
+- Reach. The trim devices are 12 % wider than in the fourth cut, and the nominal margins are 2.54 % downward at tt, 2.73 % at fast and 2.20 % upward at slow_hot (margin bench, run U).
+- Result. Over 16 samples the mean less three sigma is -0.21 % downward at tt (listed), 0.25 % at fast, and 0.19 % upward at slow_hot (run U).
 
-The published map (`model/trim_table.py`) is built by `scripts/trim_map.py` from the model and the corner files of the five corners (`model/corner_<name>.json`, written by `make corner` from the model bench at each corner). The trim steps differ between corners: at slow_hot G at code 12 over G at code 4 lies 0.8 % below the same ratio at tt, about 7 % of bandwidth, and at fast_low 0.6 %. A map built from tt alone therefore left three of eight slow_hot samples at 533.6 to 546.2 kHz after trim (first `make mismatch` of 2026-12-24, design notes, trim map over the corners). A measured bandwidth does not tell the corner, so each bandwidth takes the code whose worst model error is least over the corners that can give it with G within three sigma (0.82 % a sigma) of their own G at code 4. The filter sees G where phase 1 ends, which the model bench measures at every code with the filter's load and clock: 1.3045 at code 4 at tt, 1.2933 at slow, 1.3074 at fast, 1.2662 at slow_hot and 1.2780 at fast_low (model bench in the sign-off run T, 2026-12-24), 0.14 % above the static gain at tt. Its steps are uneven, 0.48 % to 0.78 % at tt and up to 0.81 % at fast, because the long trim devices are still settling at the end of the phase, and those of odd codes are larger. The wider trim devices took the largest step over the 0.7 % of the budget.
+The published map (`model/trim_table.py`) is built by `scripts/trim_map.py` from the model and the corner files of the five corners (`model/corner_<name>.json`, written by `make corner` from the model bench at each corner). The trim steps differ between corners: at slow_hot G at code 12 over G at code 4 lies 0.8 % below the same ratio at tt, about 7 % of bandwidth, and at fast_low 0.6 %. A map built from tt alone therefore left three of eight slow_hot samples at 533.6 to 546.2 kHz after trim (first `make mismatch` of 2026-12-24, design notes, trim map over the corners). A measured bandwidth does not tell the corner, so each bandwidth takes the code whose worst model error is least over the corners that can give it with G within three sigma (0.82 % a sigma) of their own G at code 4. The filter sees G where phase 1 ends, which the model bench measures at every code with the filter's load and clock: 1.3045 at code 4 at tt, 1.2933 at slow, 1.3074 at fast, 1.2662 at slow_hot and 1.2780 at fast_low (model bench in the sign-off run U, 2026-12-24), 0.14 % above the static gain at tt. Its steps are uneven, 0.48 % to 0.78 % at tt and up to 0.81 % at fast, because the long trim devices are still settling at the end of the phase, and those of odd codes are larger. The wider trim devices took the largest step over the 0.7 % of the budget.
 
 The residual after trim has these parts.
 
@@ -84,7 +84,7 @@ The residual after trim has these parts.
 |---|---|---|
 | Half of the largest step (0.81 % at fast) | 0.41 % | 3.5 % |
 | The map's compromise between corners that give the same bandwidth with different steps | | with half a step, the model's residual after trim lies within -5.2 % and +4.4 % over G within three sigma of each corner's own (`tests/test_trim_map.py`, residual at every corner) |
-| The map's model error at tt (row `model_map_bandwidth`, at most 1.5 %) | | 0.35 % (`agreement` bench, run T); at slow_hot the transistors lay -0.1 % to +1.7 % off the model at codes 9 to 12 (first `make mismatch` of 2026-12-24) |
+| The map's model error at tt (row `model_map_bandwidth`, at most 1.5 %) | | 0.25 % (`agreement` bench, run U); at slow_hot the transistors lay -0.1 % to +1.7 % off the model at codes 9 to 12 (first `make mismatch` of 2026-12-24) |
 | Together | | up to 6.9 % at the ends of three sigma, against the 6 % window |
 
-A 1 % change of G moves the model's bandwidth by about 8.7 %. The ends of three sigma are thin: the worst model residual, -5.2 % at slow with G 2.5 % low, and the model's error can add to more than the window, although at slow the transistors lay above the model, which pulls the other way. In run T every corner trimmed to 497.3 kHz to 514.9 kHz and the eight samples at tt to 492.2 kHz to 513.1 kHz, and the samples of `make mismatch` at the other four corners to 490.9 to 517.6 kHz.
+A 1 % change of G moves the model's bandwidth by about 8.7 %. The ends of three sigma are thin: the worst model residual, -5.2 % at slow with G 2.5 % low, and the model's error can add to more than the window, although at slow the transistors lay above the model, which pulls the other way. In run U every corner trimmed to 496.8 kHz to 514.9 kHz and the eight samples at tt to 492.2 kHz to 513.1 kHz, and the samples of `make mismatch` at the other four corners to 490.9 to 517.6 kHz.

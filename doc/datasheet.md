@@ -57,20 +57,20 @@ Every row is from the sign-off run of 2026-12-24, except the core's own row, whi
 | Row | Limit | Unit | tt | slow | fast | slow_hot | fast_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Gain of the 1 MHz pilot against the design gain of 0 dB, default trim code | -1 to 1 | dB | 0.0246 | not judged | not judged | not judged | not judged | extracted core | met |
-| Attenuation at 250 kHz and at 4 MHz against 1 MHz, the smaller of the two, after trim | at least 14 | dB | 17.62 | 17.291 | 17.552 | 17.3 | 17.59 | extracted core | met |
-| Largest impulse-response sample in the last 0.5 us of 5 us against the largest overall, after trim | at most -40 | dB | -56.429 | -63.903 | -62.069 | -63.726 | -61.627 | extracted core | met |
+| Attenuation at 250 kHz and at 4 MHz against 1 MHz, the smaller of the two, after trim | at least 14 | dB | 17.612 | 17.29 | 17.552 | 17.3 | 17.59 | extracted core | met |
+| Largest impulse-response sample in the last 0.5 us of 5 us against the largest overall, after trim | at most -40 | dB | -61.653 | -63.704 | -61.912 | -63.842 | -61.627 | extracted core | met |
 | Overshoot of VBD, the output of the bias replica loop, after a 10 % step in the bench current, against its final change | at most 20 | % | 0 | 0.0006 | 0.0004 | 0.0003 | 0.0001 | extracted core | met |
 | Time from the supply reaching 90 % of its value, on a 1 us ramp from zero, until VBP, VBD and VCMI stay within 1 % of their final values | at most 3 | us | 1.025 | 1.429 | 0.749 | 1.427 | 0.847 | extracted core | met |
-| Centre frequency from the 5 us impulse response, after trim | 980 to 1020 | kHz | 1001.3 | 999.79 | 1003 | 999.83 | 1002.3 | extracted core | met |
-| -3 dB bandwidth after trim | 470 to 530 | kHz | 497.29 | 514.89 | 500.46 | 514.23 | 498.33 | extracted core | met |
+| Centre frequency from the 5 us impulse response, after trim | 980 to 1020 | kHz | 1000.1 | 999.78 | 1002.9 | 999.82 | 1002.3 | extracted core | met |
+| -3 dB bandwidth after trim | 470 to 530 | kHz | 496.78 | 514.91 | 500.45 | 514.24 | 498.33 | extracted core | met |
 | -3 dB bandwidth after trim, each mismatch sample at the typical corner | 470 to 530 | kHz | 492.23 to 513.09 (8 samples) | not judged | not judged | not judged | not judged | extracted core | met |
-| -3 dB bandwidth before trim, reported | none | kHz | 497.29 | 538.83 | 500.46 | 619.85 | 588.38 | extracted core | reported, stretch |
+| -3 dB bandwidth before trim, reported | none | kHz | 496.78 | 538.67 | 500.45 | 619.43 | 588.41 | extracted core | reported, stretch |
 | Spread of the untrimmed bandwidth over mismatch, sigma over mean, reported | none | % | 9.2 | not judged | not judged | not judged | not judged | extracted core | reported, stretch |
-| Peak gain after trim against the design gain of 0 dB | -1 to 1 | dB | 0.053 | 0.5438 | 0.0489 | -0.115 | 0.0427 | extracted core | met |
+| Peak gain after trim against the design gain of 0 dB | -1 to 1 | dB | 0.0636 | 0.5434 | 0.0499 | -0.115 | 0.0427 | extracted core | met |
 | Amplifier settling error at the end of a phase, 200 mV differential step into the filter load | at most 0.1 | % | 0.0133 | 0.0354 | 0.0081 | 0.0307 | 0.0045 | extracted core | met |
 | Amplifier incremental gain deviation over +-200 mV differential input | at most 2 | % | 0.9619 | 1.4535 | 0.8924 | 2.0021 | 0.422 | extracted core | open |
 | Supply power of the whole filter, clock generator included | at most 1.5 | mW | 1.3725 | not judged | not judged | not judged | not judged | extracted core | met |
-| Model bandwidth against the transistor impulse response, default trim code | at most 3 | % | 0.3536 | not judged | not judged | not judged | not judged | model against the extracted core | met |
+| Model bandwidth against the transistor impulse response, default trim code | at most 3 | % | 0.2523 | not judged | not judged | not judged | not judged | model against the extracted core | met |
 | Third harmonic at 1 MHz and 200 mV pp differential input (model) | at most -50 | dBc | -78.182 | -95.809 | -78.844 | -75.035 | -114.82 | model | met, stretch |
 | Integrated in-band output noise (model estimate from kT/C and .noise) | at most 400 | uVrms | 342.75 | 302.29 | 380.2 | 359.09 | 377.1 | model | met, stretch |
 | On-resistance of the CRf switches over their node's swing, so that the amplifier and switch settle together | at most 700 | Ohm | 293.32 | 671.16 | 174.76 | 507.8 | 269.98 | extracted core | met |
@@ -85,13 +85,13 @@ Every row is from the sign-off run of 2026-12-24, except the core's own row, whi
 | Non-overlap gap between the phases, the smaller of the two | at least 150 | ps | 227.59 | 346.88 | 172.54 | 354.47 | 242.08 | schematic | met |
 | Non-overlap gap between the phases, the larger of the two | at most 400 | ps | 230.94 | 351.24 | 175.18 | 359.11 | 245.56 | schematic | met |
 | Slowest 10-90 % edge of P1, P1B, P2 and P2B into the switch gates | at most 100 | ps | 64.718 | 89.427 | 51.849 | 96.366 | 67.267 | schematic | met |
-| Model bandwidth against the transistor impulse response at the default code, for the trim map | at most 1.5 | % | 0.3536 | not judged | not judged | not judged | not judged | model against the extracted core | met |
+| Model bandwidth against the transistor impulse response at the default code, for the trim map | at most 1.5 | % | 0.2523 | not judged | not judged | not judged | not judged | model against the extracted core | met |
 | Largest change of G at any code between a fresh typical corner file and the one the published map was built from | at most 0.05 | % | 0 | not judged | not judged | not judged | not judged | model against the extracted core | met |
 | Smallest rise of G from one trim code to the next, in the model's block simulation, so that every code is a step of the map | at least 0.25 | % | 0.4846 | 0.4387 | 0.5133 | 0.421 | 0.4408 | model | met |
-| G that trims the model to 500 kHz above G at code 0, mean less three sigma over mismatch | at least 0 | % | -0.2166 (mean - 3 sigma of 16 samples) | not judged | 0.29 (mean - 3 sigma of 16 samples) | 2.6174 (mean - 3 sigma of 16 samples) | not judged | extracted core | open |
-| G that trims the model to 500 kHz below G at code 15, mean less three sigma over mismatch | at least 0 | % | 4.076 (mean - 3 sigma of 16 samples) | not judged | 4.534 (mean - 3 sigma of 16 samples) | 0.203 (mean - 3 sigma of 16 samples) | not judged | extracted core | met |
-| G that trims the model to 500 kHz above G at code 0, without mismatch | at least 0 | % | 2.5356 | 3.3347 | 2.7074 | 5.1981 | 4.5316 | extracted core | met |
-| G that trims the model to 500 kHz below G at code 15, without mismatch | at least 0 | % | 6.3072 | 5.0313 | 6.4926 | 2.2042 | 3.4424 | extracted core | met |
+| G that trims the model to 500 kHz above G at code 0, mean less three sigma over mismatch | at least 0 | % | -0.2094 (mean - 3 sigma of 16 samples) | not judged | 0.2519 (mean - 3 sigma of 16 samples) | 2.5998 (mean - 3 sigma of 16 samples) | not judged | extracted core | open |
+| G that trims the model to 500 kHz below G at code 15, mean less three sigma over mismatch | at least 0 | % | 4.0955 (mean - 3 sigma of 16 samples) | not judged | 4.4148 (mean - 3 sigma of 16 samples) | 0.191 (mean - 3 sigma of 16 samples) | not judged | extracted core | met |
+| G that trims the model to 500 kHz above G at code 0, without mismatch | at least 0 | % | 2.5384 | 3.292 | 2.7296 | 5.1894 | 4.5322 | extracted core | met |
+| G that trims the model to 500 kHz below G at code 15, without mismatch | at least 0 | % | 6.3224 | 5.1133 | 6.41 | 2.1974 | 3.3902 | extracted core | met |
 | Amplifier incremental gain deviation over +-200 mV differential input, on the extracted core (core sign-off) | at most 2 | % | 0.9618 | 1.4535 | 0.8924 | 2.0021 | 0.422 | extracted core | open |
 
 Rows that are not judged at every corner:
@@ -107,7 +107,7 @@ Rows that are not judged at every corner:
 Open rows, with the reason from the pending list of the sign-off:
 
 - Amplifier incremental gain deviation over +-200 mV differential input: linearity bench on 2026-12-24 (extracted core, fifth cut): gain deviation 2.002 % at slow_hot at code 0 (limit 2 %), 1.98 % at code 4, compression where XSP keeps 0.183 V at the top of the swing; three attempts in the design notes (fifth cut, linearity at slow_hot): VCMI at 0.41 of the span gave 1.72 % but the CRf switch at 726 Ohm (limit 700), 44 um CRf switches then took the model's bandwidth 2.4 % off the transistors (limit 1.5 %), and VCMI at 0.415 gave 1.86 % with the model 1.93 % off.
-- G that trims the model to 500 kHz above G at code 0, mean less three sigma over mismatch: margin bench with 16 samples in the sign-off run of 2026-12-24 (extracted core, fifth cut): mean less three sigma of the downward margin -0.22 % at tt (limit 0), nominal margin 2.5 %; the upward row now holds at slow_hot; the reference mirrors were doubled and the trim devices widened, and three sigma downward is still a fraction of a percent out of reach (design notes, fifth cut, mismatch of G and trim span).
+- G that trims the model to 500 kHz above G at code 0, mean less three sigma over mismatch: margin bench with 16 samples in the sign-off run U of 2026-12-24 (README; extracted core, fifth cut): mean less three sigma of the downward margin -0.21 % at tt (limit 0), nominal margin 2.5 %; the upward row now holds at slow_hot; the reference mirrors were doubled and the trim devices widened, and three sigma downward is still a fraction of a percent out of reach (design notes, fifth cut, mismatch of G and trim span).
 - Amplifier incremental gain deviation over +-200 mV differential input, on the extracted core (core sign-off): the same miss on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core.
 
 ## Frequency response
@@ -118,9 +118,9 @@ The plot shows the response of the trim bench's trimmed run at each corner (the 
 
 | Corner | Code | f0, transistors (kHz) | f0, model (kHz) | Bandwidth, transistors (kHz) | Bandwidth, model (kHz) | Peak gain, transistors (dB) | Peak gain, model (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 1001.3 | 1000.5 | 497.3 | 495.5 | 0.05 | 0.25 |
+| tt | 4 | 1000.1 | 1000.5 | 496.8 | 495.5 | 0.06 | 0.25 |
 | slow | 5 | 999.8 | 997.8 | 514.9 | 510.6 | 0.54 | -0.01 |
-| fast | 4 | 1003.0 | 1002.4 | 500.5 | 496.9 | 0.05 | 0.25 |
+| fast | 4 | 1002.9 | 1002.4 | 500.4 | 496.9 | 0.05 | 0.25 |
 | slow_hot | 9 | 999.8 | 998.8 | 514.2 | 518.9 | -0.12 | -0.15 |
 | fast_low | 8 | 1002.3 | 1002.2 | 498.3 | 498.8 | 0.04 | 0.19 |
 
@@ -130,10 +130,10 @@ G rises with the trim code, and the filter starts at code 4. To trim, measure th
 
 | Corner | Bandwidth at code 4 (kHz) | Code | Bandwidth after trim (kHz) |
 |---|---|---|---|
-| tt | 497.3 | 4 | 497.3 |
-| slow | 538.8 | 5 | 514.9 |
-| fast | 500.5 | 4 | 500.5 |
-| slow_hot | 619.8 | 9 | 514.2 |
+| tt | 496.8 | 4 | 496.8 |
+| slow | 538.7 | 5 | 514.9 |
+| fast | 500.4 | 4 | 500.4 |
+| slow_hot | 619.4 | 9 | 514.2 |
 | fast_low | 588.4 | 8 | 498.3 |
 
 ![G against the trim code at tt, slow, fast, slow_hot and fast_low](datasheet_gain.png)
@@ -189,7 +189,7 @@ Both figures come from the model, with its parameters from block simulations at 
 
 ## Layout
 
-The amplifier core (amplifier, trim devices and bias) is drawn and measures 167.3 um by 126.8 um, 21,226 um2 (the bounding box of the core cell in build/layout/core.gds, read with KLayout). The switches, the clock generator and the capacitor arrays are delivered as schematics, so the area of the whole filter is not given.
+The amplifier core (amplifier, trim devices and bias) is drawn and measures 167.3 um by 126.8 um, 21,226 um2 (the bounding box of the core cell in /work/ciA.abKV/main/build/layout/core.gds, read with KLayout). The switches, the clock generator and the capacitor arrays are delivered as schematics, so the area of the whole filter is not given.
 
 ![Core layout](core_layout.png)
 
@@ -202,10 +202,9 @@ These items of the pending list stand open at the sign-off run:
 | Item | Reason |
 |---|---|
 | core:spec:gain_linearity | the same miss on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core |
-| peak_gain_goal | trim bench in the sign-off run of 2026-12-24 (extracted core, fifth cut): the peak gain after trim is 0.54 dB at slow against the goal of 0.5 dB (the specification's limit of 1 dB is met, and the other four corners lie within -0.12 to 0.05 dB); at slow the 300 mV impulse drives INP beyond the specified swing, where the 1 um CR1 input switch nearly turns off, which adds about 0.7 dB there, and a 3 um switch needed a stronger clock generator that broke the model's agreement (design notes, fifth cut, peak gain) |
+| peak_gain_goal | trim bench in the sign-off run U of 2026-12-24 (README; extracted core, fifth cut): the peak gain after trim is 0.54 dB at slow against the goal of 0.5 dB (the specification's limit of 1 dB is met, and the other four corners lie within -0.12 to 0.06 dB); at slow the 300 mV impulse drives INP beyond the specified swing, where the 1 um CR1 input switch nearly turns off, which adds about 0.7 dB there, and a 3 um switch needed a stronger clock generator that broke the model's agreement (design notes, fifth cut, peak gain) |
 | test_trim_map_beyond_reach | tests/test_trim_map.py: G 4 % above typical lies beyond the downward reach of the trim from code 4 (2.5 % at tt), kept as an expected failure |
 | test_trim_map_far_below_typical | tests/test_trim_map.py: a typical part with G 4 % or 5 % below typical (five to six sigma of its mismatch) measures the bandwidth of a slow_hot part, whose trim steps are about 15 % smaller, takes the code that slow_hot needs and trims to 467 or 440 kHz in the model; kept as expected failures |
 | test_model_passive_equilibrium | tests/test_model.py: with G = 0 the noise sources hold X 3.3 % and Y 1.4 % above thermal equilibrium (test tolerance 2 %), because S2 and S4 leave X at the same edge and the model takes them as two independent kT/C sources; kept as an expected failure, and the noise row is an estimate |
 | peak_gain_mismatch_goal | make mismatch of 2026-12-24 (eight samples at slow, fast, slow_hot and fast_low, extracted core, fifth cut, map from the five corners): every sample trims to 490.9 to 517.6 kHz, and samples 2, 3 and 4 at slow peak at 1.36, 1.33 and 1.18 dB after trim against the goal of 1 dB for every sample (the specification's peak-gain row judges the corners, where the worst is 0.54 dB at slow); part of it is the impulse beyond the specified swing at slow (design notes, fifth cut, peak gain) |
 | crossing_crf_switch_ron | make crossings of 2026-12-24 (extracted core, fifth cut): the CRf switch reaches 759 Ohm at ss, 1.08 V, -20 C with best-case passives (project limit 700 Ohm), where X sits at 0.731 V and only the 40 um PMOS conducts; its branch time constant there is 390 ps (limit 500 ps) and settling 0.023 %; wider CRf PMOS broke the model's agreement (design notes, fifth cut) |
-| ci_cpu_time | .ci/run on a fresh clone of commit b246db7 with an empty HOME, alone on 8 cores on 2026-12-24: 38.8 minutes of wall time (bar 40) and 260 CPU-minutes of user time (bar 220); the run of commit 5a754c9, with make mismatch sharing the machine at the lowest priority, took 36.9 minutes and 234 CPU-minutes; the five corners, the margin bench at three corners and the settle bench at five codes carry most of it (design notes, run time) |

@@ -106,7 +106,7 @@ On the fourth cut the `settle` bench gave 0.151 % at slow_hot and 0.132 % at fas
 - Analysis. Removing the extracted wiring capacitance of the outputs to the supplies (62 fF a side) took slow_hot to 0.108 %, and all of the outputs' wiring to 0.055 %. Codes 0 to 15 at slow_hot rose steadily from 0.024 % to 0.092 % with attempts 1 and 2 together, so no single trim device was to blame.
 - Attempt 3, the cause. The bench held X at 0.8 V at every corner, but X sits where CR1 from the input and CRf from the output share their charge, 0.745 V at tt and 0.652 V at fast_low. Each time CRf came back from X it brought a common-mode step of 0.06 V to 0.15 V to the output, which the filter never sees. With X taken from the core's operating point, the design of the fourth cut settled to 0.056 % or better at codes 1, 3, 4, 7 and 15 at all five corners. The bench now computes X from the core's output common mode and the branch capacitors measured at the corner, as the switch bench does.
 
-The settle bench reads the end of the phase where P1 falls through 95 % of VDD. By that instant the switches' signal-dependent channel charge has already moved the output: in the sign-off run of the committed design the normal run read 0.068 %, 0.119 %, 0.073 %, 0.086 % and 0.057 % at tt, slow, fast, slow_hot and fast_low (worst code), while the settled trajectory at the same instant was within 0.035 %. The bench now reads the output at that instant from the run whose clock is held high, which is identical to the normal run until the clock falls and has no switch edge, because the comment of the bench already meant the output before the switch edge kicks it. It still prints the value of the normal run as `edge_error_code<N>_pct`, and the channel charge is carried by the model, which takes it from the switch edges. Note that on the old reading the row would miss at slow (0.119 %).
+The settle bench reads the end of the phase where P1 falls through 95 % of VDD. By that instant the switches' signal-dependent channel charge has already moved the output: in the sign-off run of the committed design the normal run read 0.068 %, 0.119 %, 0.073 %, 0.086 % and 0.057 % at tt, slow, fast, slow_hot and fast_low (worst code), while the settled trajectory at the same instant was within 0.035 %. The bench now reads the output at that instant from the run whose clock is held high, which is identical to the normal run until the clock falls and has no switch edge, because the comment of the bench already meant the output before the switch edge kicks it. It still prints the value of the normal run as `edge_error_code<N>_pct`, at the default code since the run-time cut below, and the channel charge is carried by the model, which takes it from the switch edges. Note that on the old reading the row would miss at slow (0.119 %).
 
 ### Linearity at slow_hot
 
@@ -171,6 +171,16 @@ A measured bandwidth does not tell the corner. The map now takes, for each bandw
 - The untrimmed bandwidth spreads over 468 to 615 kHz at slow and 559 to 671 kHz at slow_hot (sigma over mean 6.5 % to 9.3 % at the four corners).
 
 ## Run time
+
+### Three benches cut
+
+Three benches repeated work that their figures do not need. Two of the cuts found a fault of the bench itself.
+
+- Margin bench. It ran the sixteen-code simulation of G, 32 s of its 42 s at tt, for the three codes that it reads (0, the default 4, and 15). A first cut stepped through those three codes in one run and read G at code 15 0.17 % high at tt: after the trim pins move, G drifts for tens of periods (code 15 after code 4 read 1.3930, then 1.3927, 1.3921, 1.3916 and 1.3913 over the next four windows). In the sixteen-code run each step is one code, and the same drift is about 0.02 %. Each of the three codes now runs on its own, from an operating point at that code. At tt that gave G of 1.27092, 1.30468 and 1.39113, against 1.27092, 1.30450 and 1.39087 from the sixteen-code run. The margins were 2.538 % and 6.322 %, against 2.536 % and 6.307 %, and the run took 21 s instead of 43 s (one margin run at tt each way, alone on the machine, 2026-12-24).
+- Settle bench. It found the phase-1 edge and ran the normal clock at every code, but no trim pin reaches the clock generator: the end of the phase moved by 10 fs between codes 4 and 1. The edges and the normal run now come once, at the default code, and only the held run repeats at codes 1, 3, 7 and 15. That is 545 ns of 5 ps-step transient at a corner instead of 925 ns. At tt every settling figure was the same to the printed digit, and the run took 161 s alone on the machine (2026-12-24). The normal run's edge error is now printed at the default code only.
+- Trim bench. Away from 1.2 V and 27 C, the untrimmed run kept the 4.5 us lead-in, because the deck's start values had been typed in once at tt. It now starts from the end state of an earlier untrimmed run at its own corner, with the 1.2 us lead-in. The end states are in `benches/start_state.json`, which `make start-state` writes with `scripts/start_state.py`. If a run from those values fails the baseline check, it runs again with the deck's lead-in and says so. The cut found that the typed values had fallen behind the design: the load copy's X sat 13 mV above them at tt. The short run at tt from those values read 497.3 kHz, against 496.8 kHz from the end state and 496.8 kHz from the 4.5 us lead-in, so run T's typical bandwidth, peak gain and model agreement carry that start. At slow_hot the 4.5 us lead-in had not quite settled the common modes either. It read 619.85 kHz untrimmed, against 619.38 kHz from the end state. A run from the end state finishes within 0.02 mV of its start at every node at all five corners. The other corners agree within 0.02 %, and the trimmed bandwidths within 0.01 % (trim bench at the five corners each way, 2026-12-24). The trim bench took 2105 s of user time at the five corners from the end states, against 2451 s at the four corners other than tt from the deck's lead-in.
+
+With the three cuts, the whole `.ci/run` on a fresh clone of commit 9b07c6d, with an empty HOME and nothing else running, took 29.1 minutes of wall time and 192 CPU-minutes of user time on 8 cores on 2026-12-24 (`/usr/bin/time -v`), and ended SIGNOFF OPEN for the filter and the core (run U in the README). Both project bars, 40 minutes and 220 CPU-minutes, are met. On 2 cores it is estimated at about 100 minutes (192 CPU-minutes over two cores), not run.
 
 The whole `.ci/run` on a fresh clone of commit b246db7 (the map from the five corners), with an empty HOME and nothing else running, took 38.8 minutes of wall time and 260 CPU-minutes of user time on 8 cores on 2026-12-24 (`/usr/bin/time -v`), and ended SIGNOFF OPEN for the filter and the core. The same run on commit 5a754c9, with `make mismatch` sharing the machine at the lowest priority, took 36.9 minutes and 234 CPU-minutes, with the same figures in every row. The bar of 220 CPU-minutes is missed (listed); the work is that of the run below at five corners, and user time on this machine moves by tens of minutes between runs of the same work.
 
