@@ -21,18 +21,22 @@ import trim
 def main():
     try:
         env = blocks.environment()
+        process = os.environ["SIGNOFF_PROCESS"]
 
         # block simulations and the model at the default code
         corner, path = blocks.write_corner(env)
         predicted = model.figures(model.load_corner(path), trim.DEFAULT_CODE)
 
         # the filter's impulse response at the same code
-        first = trim.first_run(os.environ.get("SIGNOFF_SEED", ""), os.environ.get("SIGNOFF_PROCESS", ""),
-                               env["vdd"], env["temp"], env["corner"])
+        first = trim.first_run(os.environ.get("SIGNOFF_SEED", ""), process, env["vdd"],
+                               env["temp"], env["corner"])
         measured, _ = trim.untrimmed_run(env["work"] / "response", env["header"], env["netlist"], *first)
     except (blocks.BlockError, model.CornerError, trim.BenchError, response_post.MeasurementError,
             ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    except KeyError as missing:
+        print(f"agreement: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 1
 
     # the corner file that the published map was built from

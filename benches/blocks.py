@@ -107,7 +107,13 @@ def pwl(points):
 
 def phase_gain(header, netlist, folder, vdd, codes=range(CODES)):
     """G where phase 1 ends at the given codes (None at the others), and the
-    CRf plate's step as its switch opens"""
+    CRf plate's step as its switch opens
+
+    The codes follow each other one code apart, because G drifts for tens of
+    periods after a larger step of the trim pins (see phase_gain_apart).
+    """
+    if any(abs(second - first) > 1 for first, second in zip(codes, codes[1:])):
+        raise BlockError(f"phase_gain: the codes {tuple(codes)} step by more than one code")
     pins, inputs, stop = schedule(vdd, codes)
     extra = [f"VT{bit} t{bit}src 0 {pwl(points)}" for bit, points in enumerate(pins)]
     extra += [f"VDIF dif 0 {pwl(inputs)}", f".param stop={stop:.6g}", ".csparam stop={stop}"]
@@ -516,7 +522,8 @@ def _branch_run(header, netlist, folder, levels, output_ohm, floating):
 
 def corner_file(header, netlist, work, corner, vdd, temp, vcm, codes=range(CODES)):
     """Every block simulation at a corner, as the model's corner file, with G
-    at the given codes and null at the others, each code then run apart"""
+    at the given codes and null at the others; G at every code comes from one
+    run, and G at some codes from a run for each"""
     if list(codes) == list(range(CODES)):
         gain = phase_gain(header, netlist, work / "phase_gain", vdd)
     else:

@@ -17,7 +17,7 @@ import filter as model
 import trim_map
 
 # G at the end codes and the default code is all that the bench reads, so the
-# block simulation of G steps through these three codes alone.
+# block simulation of G runs these three codes alone, each on its own.
 CODES = tuple(sorted({0, trim_map.DEFAULT_CODE, model.CODES - 1}))
 
 
@@ -38,7 +38,7 @@ def margins(corner, default_code=trim_map.DEFAULT_CODE):
 def main():
     # The amplifier noise and the gain polynomial come along with the other
     # blocks, because together they take about a second of the run; G at the
-    # three codes takes about 7 s, against 32 s for the sixteen.
+    # three codes takes about 10 s, against 32 s for the sixteen.
     try:
         env = blocks.environment()
         _, path = blocks.write_corner(env, CODES)

@@ -61,10 +61,10 @@ def _table(path, data, key, names):
     return {name: _number(path, f"{key}.{name}", table[name]) for name in names}
 
 
-def _list(path, data, key, length=None):
+def _list(path, data, key):
     values = data.get(key)
-    if not isinstance(values, list) or (length is not None and len(values) != length) or not values:
-        raise CornerError(f"{path}: {key} is not a list of {length or 'some'} numbers")
+    if not isinstance(values, list) or not values:
+        raise CornerError(f"{path}: {key} is not a list of numbers")
     return [_number(path, f"{key}[{k}]", value) for k, value in enumerate(values)]
 
 

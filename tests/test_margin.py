@@ -100,3 +100,10 @@ def test_run_of_one_code_starts_at_that_code():
     pins, _, stop = blocks.schedule(1.2)
     assert all(points[0] == (0.0, 0.0) for points in pins)
     assert stop == pytest.approx((blocks.WARMUP_PERIODS + 16 * 2 * blocks.PERIODS_PER_LEVEL) * blocks.PERIOD)
+
+
+def test_run_that_jumps_codes_is_refused(tmp_path):
+    print("a phase-gain run from code 4 straight to code 15 is refused before it simulates")
+    with pytest.raises(blocks.BlockError, match="more than one code"):
+        blocks.phase_gain(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, (0, 4, 15))
+    assert not any(tmp_path.iterdir())
