@@ -15,7 +15,7 @@ MISMATCH_CORNERS ?= slow,fast,slow_hot,fast_low
 MISMATCH_SAMPLES ?= 8
 comma := ,
 
-.PHONY: all setup build tables caps layout extract gains trim-map corner start-state test response sim mismatch crossings datasheet signoff check clean
+.PHONY: all setup build tables caps layout leaves extract gains trim-map corner start-state test response sim mismatch crossings datasheet signoff check clean
 
 all: build
 
@@ -25,7 +25,7 @@ setup: $(VENV)/ready
 $(VENV)/ready:
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q numpy pytest matplotlib
+	$(PYTHON) -m pip install -q numpy==2.4.6 pytest matplotlib
 	touch $@
 
 # generated sources and the core layout
@@ -42,13 +42,23 @@ caps: setup
 $(PYLIB)/gdstk:
 	$(PYTHON_EXE) -m pip install -q --no-deps --target $(PYLIB) gdstk==1.0.2
 
-layout: $(PYLIB)/gdstk
+# every drawn leaf, then the filter assembled from them
+DRAWN := build/layout
+leaves: $(PYLIB)/gdstk
 	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/core.py $(LAYOUT)
+	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/switches.py $(DRAWN)
+	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/clkgen.py $(DRAWN)/clkgen.gds
+	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/arrays.py $(DRAWN)/arrays.gds
 
-# Magic's netlist of the core, its fingers merged for the filter benches
+layout: leaves
+	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/biquad.py $(DRAWN)/biquad.gds
+
+# Magic's netlists of the core and the filter, their fingers and capacitor units merged for the benches
 extract: layout
 	signoff extract signoff/core.toml core
 	$(PYTHON_EXE) scripts/merge_fingers.py build/extracted/core.spice build/pex/core.spice
+	signoff extract signoff/filter.toml biquad
+	$(PYTHON_EXE) scripts/merge_fingers.py build/extracted/biquad.spice build/pex/biquad.spice
 
 gains: setup
 	$(RUN) $(PYTHON) scripts/gain_codes.py
@@ -70,7 +80,7 @@ start-state: setup extract
 	$(PYTHON) scripts/start_state.py build/start/spec/trim --corners $(MAP_CORNERS)
 
 # measurement and model tests
-test: setup $(PYLIB)/gdstk
+test: setup leaves
 	$(RUN) $(PYTHON) -m pytest -v tests
 
 # the filter at typical, untrimmed and trimmed, then its figures and its gain plot

@@ -13,6 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import merge_fingers
 
 PERIOD = 10e-9
 CODES = 16
@@ -101,6 +104,16 @@ def schedule(vdd, codes=range(CODES)):
     return pins, inputs, stop
 
 
+def high_level(wave):
+    """Level of a phase while it is high
+
+    The peak would do but for the kick of the switch gates as the phase
+    falls, which takes it some tens of millivolts above the supply.
+    """
+    peak = float(np.max(wave))
+    return float(np.median(wave[wave > 0.5 * peak]))
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
@@ -122,7 +135,7 @@ def phase_gain(header, netlist, folder, vdd, codes=range(CODES)):
     names = ("time", "vout", "vin", "p1", "p2", "rf", "vcmi", "ocm")
     data = read_columns(folder / "phase_gain.dat", names)
     time = data["time"]
-    high = float(np.max(data["p1"]))
+    high = high_level(data["p1"])
     ends = crossings(time, data["p1"], 0.95 * high, False)
     gaps = crossings(time, data["p2"], 0.05 * high, True) - 10e-12
 
@@ -216,6 +229,8 @@ def read_columns(path, names):
 
 BIQUAD = ROOT / "cells" / "biquad.spice"
 CAP_FREQUENCY = 10e6
+PHASE_NETS = ("P1", "P1B", "P2", "P2B")
+RAILS = ("VDD", "VSS")
 GATES_OFF = {"P1": "0", "P2": "0", "P1B": "vdd", "P2B": "vdd", "VDD": "vdd", "VSS": "0"}
 
 # node pairs measured, each with the drawn capacitors that its total holds
@@ -226,49 +241,154 @@ TARGETS = {
     "node_x": (("XP", "XN"), ("c1", "c2")),
     "node_y": (("YP", "YN"), ("c2", "c3")),
 }
-# drawn capacitors: the instances that hold them and the pair they are measured on
+# drawn capacitors: the plates of each half, and the pair they are measured on
 ARRAYS = {
-    "cr1": (("XCR1P", "XCR1N"), ("R1P", "R1N")),
-    "crf": (("XCRFP", "XCRFN"), ("RFP", "RFN")),
-    "cr2": (("XCR2P", "XCR2N"), ("R2P", "R2N")),
-    "c1": (("XC1P", "XC1N"), ("XP", "XN")),
-    "c2": (("XC2P", "XC2N"), ("XP", "XN")),
-    "c3": (("XC3",), ("YP", "YN")),
+    "cr1": ((("R1P", "VSS"), ("R1N", "VSS")), ("R1P", "R1N")),
+    "crf": ((("RFP", "VSS"), ("RFN", "VSS")), ("RFP", "RFN")),
+    "cr2": ((("R2P", "VSS"), ("R2N", "VSS")), ("R2P", "R2N")),
+    "c1": ((("XP", "VSS"), ("XN", "VSS")), ("XP", "XN")),
+    "c2": ((("XP", "YP"), ("XN", "YN")), ("XP", "XN")),
+    "c3": ((("YP", "YN"),), ("YP", "YN")),
 }
-# The core's input is the two-port of the amplifier bench, and the clock is static.
-LEFT_OUT = ("XCORE", "XCLK")
+# instance names of the drawn capacitors, for the branch runs
+CAPACITOR_NAMES = {("R1P", "VSS"): "XCR1P", ("R1N", "VSS"): "XCR1N", ("RFP", "VSS"): "XCRFP",
+                   ("RFN", "VSS"): "XCRFN", ("R2P", "VSS"): "XCR2P", ("R2N", "VSS"): "XCR2N"}
 
 
-def biquad_elements(path=BIQUAD):
-    """Instances and capacitors of the filter, as (name, nodes, rest)"""
-    elements = []
-    inside = False
-    for line in path.read_text().splitlines():
+class Element:
+    """One device of the extracted filter: its line split into name, nodes
+    and the rest, and the schematic instance that it belongs to"""
+
+    def __init__(self, name, nodes, rest, owner=None):
+        self.name, self.nodes, self.rest, self.owner = name, nodes, rest, owner
+
+    def __iter__(self):
+        return iter((self.name, self.nodes, self.rest))
+
+
+def spice_value(text):
+    try:
+        return merge_fingers.number(text)
+    except merge_fingers.NetlistError as error:
+        raise BlockError(str(error)) from None
+
+
+def subcircuits(path):
+    """Every subcircuit of a netlist file and the files it includes, as
+    (ports, body lines with continuations joined)"""
+    found, current, lines = {}, None, []
+    queue = [Path(path)]
+    while queue:
+        source = queue.pop(0)
+        try:
+            text = source.read_text()
+        except OSError as error:
+            raise BlockError(f"cannot read {source}: {error}") from None
+        for raw in text.splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:].strip())
+            else:
+                lines.append((source, raw.strip()))
+    for source, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "biquad"
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or words[0].upper() in LEFT_OUT:
-            continue
-        if words[0][0].upper() == "C":
-            elements.append((words[0], words[1:3], words[3:]))
-        elif words[0][0].upper() == "X":
-            # nodes run up to the subcircuit name, the first word after which come parameters
-            model = next((k for k, word in enumerate(words) if k > 1 and
-                          (word.startswith("cap_") or word == "tgate")), None)
-            if model is None:
-                raise BlockError(f"{path}: cannot tell the nodes of {words[0]}")
-            elements.append((words[0], words[1:model], words[model:]))
-        else:
-            raise BlockError(f"{path}: unexpected element {words[0]}")
-    if not elements:
-        raise BlockError(f"{path}: no biquad subcircuit")
+        head = words[0].lower()
+        if head == ".include":
+            raise BlockError(f"{source}: nested include {words[1]} is not read")
+        if head == ".subckt":
+            current = found[words[1].lower()] = (words[2:], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(words)
+    return found
+
+
+def schematic_switches(path=BIQUAD):
+    """Switch instances of the filter's schematic, as name: (A, B, CK, CKB)"""
+    switches = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 8 and words[0].upper().startswith("XS") and words[7].startswith("sw_"):
+            switches[words[0].upper()] = tuple(word.upper() for word in words[1:5])
+    if not switches:
+        raise BlockError(f"{path}: no switch instances")
+    return switches
+
+
+def biquad_elements(netlist, path=BIQUAD):
+    """The switches, drawn capacitors and wiring of the extracted filter
+
+    Switch devices are told by their gate on a phase line and their channel
+    between two signal nets, and are given the schematic instance whose
+    nets they join. Wiring capacitors are kept where both ends are nets of
+    the filter's own level. The core's own wiring between its ports is
+    subtracted, because the amplifier's two-port already holds it.
+    """
+    cells = subcircuits(netlist)
+    if "biquad" not in cells:
+        raise BlockError(f"{netlist}: no biquad subcircuit, so the filter is not listed in the bench's cells")
+    ports, body = cells["biquad"]
+    switches = schematic_switches(path)
+    own = (set(ports) | set(PHASE_NETS) | {net for nets in switches.values() for net in nets} | {"VCMI"}
+           | {net for pair, _ in TARGETS.values() for net in pair})
+    own = {net.upper() for net in own}
+
+    # the core's own wiring between its ports, on the filter's nets
+    core_wiring = {}
+    if "core" in cells:
+        core_ports, core_body = cells["core"]
+        core_map = dict(zip([port.upper() for port in core_ports],
+                            ["VDD", "VSS", "YP", "YN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
+                             "IBIAS", "VCMI"]))
+        for words in core_body:
+            if words[0][0].upper() == "C" and len(words) >= 4:
+                a, b = (core_map.get(word.upper()) for word in words[1:3])
+                if a and b:
+                    key = tuple(sorted((a, b)))
+                    core_wiring[key] = core_wiring.get(key, 0.0) + spice_value(words[3])
+
+    elements, wiring, counts = [], {}, {}
+    for words in body:
+        name = words[0]
+        kind = name[0].upper()
+        nodes = [word.upper() for word in words[1:] if "=" not in word]
+        if kind == "C":
+            a, b = nodes[:2]
+            if a in own and b in own and a != b:
+                key = tuple(sorted((a, b)))
+                wiring[key] = wiring.get(key, 0.0) + spice_value(words[3])
+        elif kind == "X" and len(words) > 5 and words[5].lower().startswith("sg13_lv_"):
+            drain, gate, source, bulk = nodes[:4]
+            if gate not in PHASE_NETS or drain in RAILS or source in RAILS:
+                continue
+            owner = next((instance for instance, (a, b, ck, ckb) in switches.items()
+                          if {a, b} == {drain, source} and gate in (ck, ckb)), None)
+            if owner is None:
+                raise BlockError(f"{netlist}: switch device {name} from {drain} to {source} on {gate} "
+                                 "joins no pair of the schematic")
+            counts[owner] = counts.get(owner, 0) + 1
+            elements.append(Element(f"{owner}_{counts[owner]}", [drain, gate, source, bulk], words[5:], owner))
+        elif kind == "X" and "cap_cmim" in [word.lower() for word in words]:
+            top, bottom = nodes[:2]
+            owner = CAPACITOR_NAMES.get((top, bottom)) or CAPACITOR_NAMES.get((bottom, top))
+            elements.append(Element(name, [top, bottom], words[3:], owner))
+    missing = sorted(set(switches) - set(counts))
+    if missing:
+        raise BlockError(f"{netlist}: no devices found for the switches {', '.join(missing)}")
+
+    # wiring, less the core's own
+    for key, farad in sorted(wiring.items()):
+        farad -= core_wiring.get(key, 0.0)
+        if farad > 1e-18:
+            elements.append(Element(f"CW_{key[0]}_{key[1]}", list(key), [f"{farad:.6g}"]))
     return elements
+
+
+def wiring_ff(elements):
+    """Wiring capacitance of the filter between pairs of its nets (fF)"""
+    return {"-".join(nodes): float(rest[0]) * 1e15 for name, nodes, rest in elements if name.startswith("CW_")}
 
 
 def capacitance_deck(levels, elements):
@@ -278,14 +398,19 @@ def capacitance_deck(levels, elements):
     every other node on a DC source at its level, so at AC ground, and the gates
     of the switches off. An AC current drives the pair in antiphase.
     """
-    by_name = {name: (nodes, rest) for name, nodes, rest in elements}
     circuits = {}
     for target, (pair, _) in TARGETS.items():
         chosen = [(name, nodes, rest) for name, nodes, rest in elements
                   if any(node.upper() in pair for node in nodes)]
         circuits[target] = (chosen, pair)
-    for array, (instances, pair) in ARRAYS.items():
-        circuits[f"array_{array}"] = ([(name, *by_name[name]) for name in instances], pair)
+    for array, (plates, pair) in ARRAYS.items():
+        # Wiring between the plates of a floating capacitor is part of it; wiring to VSS is a parasitic.
+        chosen = [(name, nodes, rest) for name, nodes, rest in elements
+                  if any(set(nodes) == set(plate) for plate in plates)
+                  and (rest[0].lower() == "cap_cmim" or (name.startswith("CW_") and "VSS" not in nodes))]
+        if sum(rest[0].lower() == "cap_cmim" for _, _, rest in chosen) < len(plates):
+            raise BlockError(f"the extracted filter has {len(chosen)} units of {array}, on {len(plates)} plates")
+        circuits[f"array_{array}"] = (chosen, pair)
 
     lines, sources = [], {}
     for circuit, (chosen, pair) in circuits.items():
@@ -299,9 +424,10 @@ def capacitance_deck(levels, elements):
                 elif key in pair:
                     mapped.append(f"{circuit}_{key.lower()}")
                 else:
-                    if key not in levels:
+                    # a wiring capacitor's far end only needs to be at AC ground
+                    if key not in levels and not name.startswith("CW_"):
                         raise BlockError(f"no DC level for node {node} of {name}")
-                    sources[key] = levels[key]
+                    sources[key] = levels.get(key, 0.0)
                     mapped.append(f"dc_{key.lower()}")
             lines.append(f"{name[0]}{circuit}_{name} {' '.join(mapped)} {' '.join(rest)}")
 
@@ -326,11 +452,10 @@ def capacitance_deck(levels, elements):
 
 
 def capacitances(header, netlist, folder, levels):
-    """Drawn capacitors and parasitics of the half circuit (fF)"""
-    elements = biquad_elements()
+    """Drawn capacitors and parasitics of the half circuit (fF), from the extracted filter"""
+    elements = biquad_elements(netlist)
     lines = capacitance_deck(levels, elements)
-    text = "\n".join(["Filter capacitances", f".include {header}", f".include {netlist}",
-                       f".include {(ROOT / 'cells' / 'caps.spice').resolve()}", *lines, ".end", ""])
+    text = "\n".join(["Filter capacitances", f".include {header}", f".include {netlist}", *lines, ".end", ""])
     log = simulate(text, folder, "capacitances")
     names = [f"{name}_ff" for name in TARGETS] + [f"array_{name}_ff" for name in ARRAYS]
     values = printed(log, names, "capacitances")
@@ -384,10 +509,10 @@ def net_name(held, node):
 
 def branch_deck(levels, elements, output_ohm, floating=False):
     """The three switched branches and the clock generator, every other node on a source"""
-    by_name = {name: (nodes, rest) for name, nodes, rest in elements}
-    missing = [name for name in BRANCH_INSTANCES if name not in by_name]
+    owners = {element.owner for element in elements}
+    missing = [name for name in BRANCH_INSTANCES if name not in owners]
     if missing:
-        raise BlockError(f"{BIQUAD}: no instance {', '.join(missing)}")
+        raise BlockError(f"the extracted filter has no devices of {', '.join(missing)}")
     held_of = {}
     for held, (pair, owners) in HELD.items():
         for node in pair:
@@ -395,18 +520,26 @@ def branch_deck(levels, elements, output_ohm, floating=False):
                 held_of[(node, owner)] = held
 
     lines = []
-    for name in BRANCH_INSTANCES:
-        nodes, rest = by_name[name]
+    for element in elements:
+        name, nodes, rest = element
+        if element.owner not in BRANCH_INSTANCES:
+            continue
         mapped = []
         for node in nodes:
             key = node.upper()
-            held = held_of.get((key, name)) or held_of.get((key, None))
+            held = held_of.get((key, element.owner)) or held_of.get((key, None))
             if held:
                 mapped.append(net_name(held, key))
             else:
                 mapped.append({"VDD": "vdd", "VSS": "0"}.get(key, key.lower()))
-        lines.append(f"{name} {' '.join(mapped)} {' '.join(rest)}")
+        lines.append(f"X{element.owner}_{name} {' '.join(mapped)} {' '.join(rest)}")
+
+    # the clock generator with the drawn phase lines
     lines.append("XCLK vdd 0 clk p1 p1b p2 p2b clkgen")
+    for name, nodes, rest in elements:
+        if name.startswith("CW_") and set(nodes) <= set(PHASE_NETS) | set(RAILS):
+            mapped = [{"VDD": "vdd", "VSS": "0"}.get(node, node.lower()) for node in nodes]
+            lines.append(f"C{name} {' '.join(mapped)} {rest[0]}")
     lines += ["VDD vdd 0 {vdd}", "VCK ckraw 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)", "RCK ckraw clk 50"]
 
     # sources of the held nodes, stepping in antiphase in their own state
@@ -473,14 +606,13 @@ def branches(header, netlist, folder, levels, output_ohm):
 
 
 def _branch_run(header, netlist, folder, levels, output_ohm, floating):
-    lines = branch_deck(levels, biquad_elements(), output_ohm, floating)
-    text = "\n".join(["Switched branches", f".include {header}", f".include {netlist}",
-                       f".include {(ROOT / 'cells' / 'caps.spice').resolve()}", *lines, ".end", ""])
+    lines = branch_deck(levels, biquad_elements(netlist), output_ohm, floating)
+    text = "\n".join(["Switched branches", f".include {header}", f".include {netlist}", *lines, ".end", ""])
     simulate(text, folder, "branches")
     names = ["time", "p1", "p2", *PLATES, "ind", "outd", "x1d", "xfd", "yd"]
     data = read_columns(folder / "branches.dat", names)
     time = data["time"]
-    vdd = float(np.max(data["p1"]))
+    vdd = high_level(data["p1"])
 
     # phase ends, and the starts of the phase after each
     ends = {phase: crossings(time, data[f"p{phase}"], 0.95 * vdd, False) for phase in (1, 2)}

@@ -34,11 +34,11 @@ RT3 t3src trim3 1k
 XCORE vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 ibias vcmi core
 
 * CR2 branches on the amplifier inputs, toggling to VCMI
-XS5P inp r2p p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS6P r2p vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
+XS5P inp r2p p1 p1b vdd 0 sw_y
+XS6P r2p vcmi p2 p2b vdd 0 sw_y
 XCR2P r2p 0 cap_cr2
-XS5N inn r2n p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS6N r2n vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
+XS5N inn r2n p1 p1b vdd 0 sw_y
+XS6N r2n vcmi p2 p2b vdd 0 sw_y
 XCR2N r2n 0 cap_cr2
 
 * X nodes of the filter at their common mode, behind C2-sized capacitors
@@ -50,22 +50,22 @@ CXP xp 0 2p
 CXN xn 0 2p
 
 * CRf branches, on the output in phase 1 and on X in phase 2
-XS3P outp rfp p1 p1b vdd 0 tgate wn=2u wp=40u
-XS4P rfp xp p2 p2b vdd 0 tgate wn=2u wp=40u
+XS3P outp rfp p1 p1b vdd 0 sw_feedback
+XS4P rfp xp p2 p2b vdd 0 sw_feedback
 XCRFP rfp 0 cap_crf
-XS3N outn rfn p1 p1b vdd 0 tgate wn=2u wp=40u
-XS4N rfn xn p2 p2b vdd 0 tgate wn=2u wp=40u
+XS3N outn rfn p1 p1b vdd 0 sw_feedback
+XS4N rfn xn p2 p2b vdd 0 sw_feedback
 XCRFN rfn 0 cap_crf
 
 * CR1 branches, sampling the input common mode
 VIN vin 0 {vcm}
 RINP vin inrp 1k
 RINN vin inrn 1k
-XS1P inrp r1p p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS2P r1p xp p2 p2b vdd 0 tgate wn=0.5u wp=6u
+XS1P inrp r1p p1 p1b vdd 0 sw_input
+XS2P r1p xp p2 p2b vdd 0 sw_x
 XCR1P r1p 0 cap_cr1
-XS1N inrn r1n p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS2N r1n xn p2 p2b vdd 0 tgate wn=0.5u wp=6u
+XS1N inrn r1n p1 p1b vdd 0 sw_input
+XS2N r1n xn p2 p2b vdd 0 sw_x
 XCR1N r1n 0 cap_cr1
 
 * next stage as the load, clocked from the bench as in the filter's fixture

@@ -3,7 +3,6 @@ Supply power of the filter
 * IBIAS is drawn from VDD, so it is counted. The next stage has its own supply.
 
 .include ../cells/caps.spice
-.include ../cells/biquad.spice
 .include fixture.spice
 .include stimulus.spice
 

@@ -4,7 +4,6 @@ Impulse response of the filter
 * phase 1 and checks that the last 1 us of the lead-in is flat.
 
 .include ../cells/caps.spice
-.include ../cells/biquad.spice
 .include fixture.spice
 .include stimulus.spice
 

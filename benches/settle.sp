@@ -53,11 +53,11 @@ RSN srcn inn 1k
 XCORE vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 ibias vcmi core
 
 * CR2 branches on the amplifier inputs, toggling to VCMI
-XS5P inp r2p p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS6P r2p vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
+XS5P inp r2p p1 p1b vdd 0 sw_y
+XS6P r2p vcmi p2 p2b vdd 0 sw_y
 XCR2P r2p 0 cap_cr2
-XS5N inn r2n p1 p1b vdd 0 tgate wn=1u wp=0.5u
-XS6N r2n vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u
+XS5N inn r2n p1 p1b vdd 0 sw_y
+XS6N r2n vcmi p2 p2b vdd 0 sw_y
 XCR2N r2n 0 cap_cr2
 
 * X nodes of the filter, held by the bench behind C2-sized capacitors
@@ -71,19 +71,19 @@ CXP xp 0 2p
 CXN xn 0 2p
 
 * CRf branches, on the output in phase 1 and on X in phase 2
-XS3P outp rfp p1 p1b vdd 0 tgate wn=2u wp=40u
-XS4P rfp xp p2 p2b vdd 0 tgate wn=2u wp=40u
+XS3P outp rfp p1 p1b vdd 0 sw_feedback
+XS4P rfp xp p2 p2b vdd 0 sw_feedback
 XCRFP rfp 0 cap_crf
-XS3N outn rfn p1 p1b vdd 0 tgate wn=2u wp=40u
-XS4N rfn xn p2 p2b vdd 0 tgate wn=2u wp=40u
+XS3N outn rfn p1 p1b vdd 0 sw_feedback
+XS4N rfn xn p2 p2b vdd 0 sw_feedback
 XCRFN rfn 0 cap_crf
 
 * load branches, a copy of the next stage input branch
-XL1P outp lp p1 p1b vdd 0 tgate wn=0.5u wp=5u
-XL2P lp xp p2 p2b vdd 0 tgate wn=0.5u wp=3u
+XL1P outp lp p1 p1b vdd 0 sw_next_in
+XL2P lp xp p2 p2b vdd 0 sw_next_x
 XCLP lp 0 cap_cr1
-XL1N outn ln p1 p1b vdd 0 tgate wn=0.5u wp=5u
-XL2N ln xn p2 p2b vdd 0 tgate wn=0.5u wp=3u
+XL1N outn ln p1 p1b vdd 0 sw_next_in
+XL2N ln xn p2 p2b vdd 0 sw_next_x
 XCLN ln 0 cap_cr1
 
 * output wiring, estimate

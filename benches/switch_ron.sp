@@ -7,11 +7,11 @@
 *   switch            wn    wp    conducts
 *   CR1 input side    1.0   0.5   NMOS, 1 kOhm of source in series
 *   CR1 X side        0.5   6.0   PMOS, 3 fingers
-*   CRf X side        2.0   40    PMOS, 9 fingers
-*   CRf output side   2.0   40    PMOS, 9 fingers
+*   CRf X side        2.0   39.96 PMOS, 9 fingers
+*   CRf output side   2.0   39.96 PMOS, 9 fingers
 *   CR2 Y side        1.0   0.5   NMOS
 *   CR2 VCMI side     1.0   0.5   NMOS
-*   load output side  0.5   5.0   PMOS, 3 fingers
+*   load output side  0.5   5.0   PMOS
 *   load far side     0.5   3.0   PMOS
 
 .include ../cells/caps.spice
@@ -40,14 +40,14 @@ VCR2 cr2 0 dc 0 ac 1
 XCR2 cr2 0 cap_cr2
 
 * switches, closed from the rails
-xin   sw_in   sw_in_f   vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xx    sw_x    sw_x_f    vdd 0 vdd 0 tgate wn=0.5u wp=6u
-xcrfx sw_crfx sw_crfx_f vdd 0 vdd 0 tgate wn=2u   wp=40u
-xcrfo sw_out  sw_out_f  vdd 0 vdd 0 tgate wn=2u   wp=40u
-xy    sw_y    sw_y_f    vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xvcmi sw_vcmi sw_vcmi_f vdd 0 vdd 0 tgate wn=1u   wp=0.5u
-xload sw_load sw_load_f vdd 0 vdd 0 tgate wn=0.5u wp=5u
-xfar  sw_far  sw_far_f  vdd 0 vdd 0 tgate wn=0.5u wp=3u
+xin   sw_in   sw_in_f   vdd 0 vdd 0 sw_input
+xx    sw_x    sw_x_f    vdd 0 vdd 0 sw_x
+xcrfx sw_crfx sw_crfx_f vdd 0 vdd 0 sw_feedback
+xcrfo sw_out  sw_out_f  vdd 0 vdd 0 sw_feedback
+xy    sw_y    sw_y_f    vdd 0 vdd 0 sw_y
+xvcmi sw_vcmi sw_vcmi_f vdd 0 vdd 0 sw_y
+xload sw_load sw_load_f vdd 0 vdd 0 sw_next_in
+xfar  sw_far  sw_far_f  vdd 0 vdd 0 sw_next_x
 
 * node sources, swept over each window, and 1 mV probes
 vin   sw_in   0 0

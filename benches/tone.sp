@@ -3,7 +3,6 @@ Pilot tone through the filter
 * then two periods that the post script fits at the end of phase 1.
 
 .include ../cells/caps.spice
-.include ../cells/biquad.spice
 .include fixture.spice
 .include stimulus.spice
 

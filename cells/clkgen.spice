@@ -2,78 +2,118 @@
 
 .subckt clkgen VDD VSS CLK P1 P1B P2 P2B
 
-* inverter, odd finger count at most 5u a finger
-.subckt clkgen_inv A Y VDD VSS wn=1u wp=2u
-.param ngn = {2*ceil(max(wn/5u - 1, 0)/2) + 1}
-.param ngp = {2*ceil(max(wp/5u - 1, 0)/2) + 1}
-XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}
-+ as={wn/ngn*(0.34u + (ngn-1)/2*0.38u)} ad={wn/ngn*(0.34u + (ngn-1)/2*0.38u)}
-+ ps={2*(wn/ngn*((ngn-1)/2 + 1) + 0.34u + (ngn-1)/2*0.38u)}
-+ pd={2*(wn/ngn*((ngn-1)/2 + 1) + 0.34u + (ngn-1)/2*0.38u)}
-XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
-+ as={wp/ngp*(0.34u + (ngp-1)/2*0.38u)} ad={wp/ngp*(0.34u + (ngp-1)/2*0.38u)}
-+ ps={2*(wp/ngp*((ngp-1)/2 + 1) + 0.34u + (ngp-1)/2*0.38u)}
-+ pd={2*(wp/ngp*((ngp-1)/2 + 1) + 0.34u + (ngp-1)/2*0.38u)}
-.ends clkgen_inv
+* Every as, ad, ps and pd is that of the drawn diffusion, as Magic extracts it.
+* Widths are those that the PCell draws, so 20u in six fingers is 19.98u.
 
-* two-input NAND, series NMOS sized twice
-.subckt clkgen_nand A B Y VDD VSS wn=2u wp=2u
-XMNA Y A MID VSS sg13_lv_nmos w={wn} l=0.13u
-+ as={wn*0.38u} ad={wn*0.34u} ps={wn+0.38u} pd={2*(wn+0.34u)}
-XMNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
-+ as={wn*0.34u} ad={wn*0.38u} ps={2*(wn+0.34u)} pd={wn+0.38u}
-XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-+ as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
-+ as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends clkgen_nand
+* Gates are placed left to right in the order listed here, the n-th NMOS beside
+* the n-th PMOS, so keep each gate's NMOS and PMOS counts equal and in step.
 
-* pass gate held on, to delay like an inverter without inverting
-.subckt clkgen_pass A Y VDD VSS wn=1u wp=2u
-XMN A VDD Y VSS sg13_lv_nmos w={wn} l=0.13u
-+ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMP A VSS Y VDD sg13_lv_pmos w={wp} l=0.13u
-+ as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends clkgen_pass
+* phase 1 NMOS line, A1 to P1
+* Three inverters growing from 9u to 30u of gate, so that P1 rises and falls
+* in about 75 ps at slow_hot into 49 fF of line and 9u of switch NMOS gates.
+XP1N P1 N1B VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
++ as=2.275p ad=2.275p ps=14.32u pd=14.32u
+XP1P P1 N1B VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
+
+XP1S2N N1B N1A VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XP1S2P N1B N1A VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
++ as=2.88p ad=2.88p ps=17.44u pd=17.44u
+
+* Small first stage to keep A1 light
+XP1S1N N1A A1 VSS VSS sg13_lv_nmos w=3u l=0.13u
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP1S1P N1A A1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+
+* phase 1 NAND
+* A1 drives 22u of gates and about 15 fF of wiring. The series NMOS are as
+* wide as the PMOS, not twice, to keep the load on FB2 and CLKD small.
+XNAND1NA A1 CLKD NAND1_MID VSS sg13_lv_nmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XNAND1PA A1 CLKD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XNAND1NB NAND1_MID FB2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XNAND1PB A1 FB2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+
+* phase 1 PMOS line, A1 to P1B
+* Two inverters with a fanout of about 4.5 each, so that P1B falls with P1
+* rising although the NMOS line has one stage more. A middle stage of 6u/12u
+* put P1B 40 ps ahead of P1 at slow_hot.
+XP1MN M1 A1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
++ as=1.192p ad=1.192p ps=7.81u pd=7.81u
+XP1MP M1 A1 VDD VDD sg13_lv_pmos w=9u l=0.13u ng=3
++ as=2.16p ad=2.16p ps=13.44u pd=13.44u
+
+* 92u of switch PMOS gates and 80 fF of line
+XP1BN P1B M1 VSS VSS sg13_lv_nmos w=19.98u l=0.13u ng=6
++ as=4.296p ad=4.296p ps=25.89u pd=25.89u
+XP1BP P1B M1 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
++ as=8.2p ad=8.2p ps=48.1u pd=48.1u
+
+* phase 2 feedback into NAND1
+* One small inverter from the P2 line, which switches a few ps after P2B.
+* It is kept small, because its delay into the NAND is part of the gap:
+* 0.7u/1.4u centres the gap between 159 ps at fast and 371 ps at slow on the
+* drawn phase lines, where 1u/2u gave 145 ps at fast.
+XD2N FB2 P2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
++ as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XD2P FB2 P2 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
++ as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * clock input buffer
-XBUF1 CLK CLKB VDD VSS clkgen_inv wn=1u wp=2u
-XBUF2 CLKB CLKD VDD VSS clkgen_inv wn=1u wp=2u
+XBUF1N CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBUF1P CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* cross-coupled NAND pair
-* Each gate takes the other phase's PMOS line through two inverters, so a
-* phase starts only after the other has left its outputs. The gap is set by
-* that chain, the NAND and the pass gate, about 5 stage delays.
-XNAND1 CLKD FB2 A1 VDD VSS clkgen_nand wn=4u wp=3u
-XNAND2 CLKB FB1 A2 VDD VSS clkgen_nand wn=4u wp=3u
+XBUF2N CLKD CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
++ as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XBUF2P CLKD CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* feedback delay
-XD1A P1B D1 VDD VSS clkgen_inv wn=1u wp=2u
-XD1B D1 FB1 VDD VSS clkgen_inv wn=1u wp=2u
-XD2A P2B D2 VDD VSS clkgen_inv wn=1u wp=2u
-XD2B D2 FB2 VDD VSS clkgen_inv wn=1u wp=2u
+* phase 1 feedback into NAND2, as phase 2
+XD1N FB1 P1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
++ as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XD1P FB1 P1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
++ as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
-* phase 1 drivers
-* The NMOS line has a pass gate where the PMOS line has an inverter, so both
-* see two stages from A1. The pass NMOS is kept narrow and the middle PMOS
-* wide so that P1B falls with P1 rising, not one stage after it.
-XP1T A1 T1 VDD VSS clkgen_pass wn=1.5u wp=3u
-* 8u of NMOS gates and wiring, under 90 ps at slow
-XP1 T1 P1 VDD VSS clkgen_inv wn=6u wp=10u
-XP1M A1 M1 VDD VSS clkgen_inv wn=4u wp=12u
-* 62u of PMOS gates and wiring, about 65 ps at slow
-XP1B M1 P1B VDD VSS clkgen_inv wn=16u wp=32u
+* phase 2 drivers, mirrored from phase 1
+XP2BN P2B M2 VSS VSS sg13_lv_nmos w=19.98u l=0.13u ng=6
++ as=4.296p ad=4.296p ps=25.89u pd=25.89u
+XP2BP P2B M2 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
++ as=8.2p ad=8.2p ps=48.1u pd=48.1u
 
-* phase 2 drivers, as phase 1
-XP2T A2 T2 VDD VSS clkgen_pass wn=1.5u wp=3u
-XP2 T2 P2 VDD VSS clkgen_inv wn=6u wp=10u
-XP2M A2 M2 VDD VSS clkgen_inv wn=4u wp=12u
-XP2B M2 P2B VDD VSS clkgen_inv wn=16u wp=32u
+XP2MN M2 A2 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
++ as=1.192p ad=1.192p ps=7.81u pd=7.81u
+XP2MP M2 A2 VDD VDD sg13_lv_pmos w=9u l=0.13u ng=3
++ as=2.16p ad=2.16p ps=13.44u pd=13.44u
 
-* routing to the switches, estimate
-CW1 P1 VSS 10f
-CW1B P1B VSS 10f
-CW2 P2 VSS 10f
-CW2B P2B VSS 10f
+XNAND2NA A2 CLKB NAND2_MID VSS sg13_lv_nmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XNAND2PA A2 CLKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XNAND2NB NAND2_MID FB1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XNAND2PB A2 FB1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+
+XP2S1N N2A A2 VSS VSS sg13_lv_nmos w=3u l=0.13u
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP2S1P N2A A2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+
+XP2S2N N2B N2A VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
++ as=1.59p ad=1.59p ps=10.06u pd=10.06u
+XP2S2P N2B N2A VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
++ as=2.88p ad=2.88p ps=17.44u pd=17.44u
+
+XP2N P2 N2B VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
++ as=2.275p ad=2.275p ps=14.32u pd=14.32u
+XP2P P2 N2B VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 .ends clkgen

@@ -314,3 +314,29 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - ``tests/test_trim_map.py`` (residual at every corner within three
        sigma of G, which fails on the map from tt); ``make mismatch`` at
        slow, fast, slow_hot and fast_low; the trim bench in the sign-off.
+   * - The clock generator as written could not pass LVS, with gates nested
+       inside it and fingers sized by ceil() and max(), and its drawn phase
+       lines would have been judged nowhere (finding 23).
+     - serious
+     - Flat switch cells and a flat clock generator with literal sizes and
+       drawn junctions. The clock rows are judged on the phase nets of the
+       extracted filter, and the clock generator was resized for its drawn
+       lines (tapered NMOS line, larger NAND pair, feedback from the P lines).
+       The model's channel charges come from the extracted filter's switches,
+       clocked by the clock generator with the filter's phase-line wiring.
+     - LVS of every drawn cell in ``signoff/filter.toml``; rows
+       ``clock_gap_min``, ``clock_gap_max`` and ``clock_edge`` on the
+       ``clock`` bench of the filter at every corner, and
+       ``phase_line_gap_min`` to ``phase_line_edge`` in the filter's own
+       configuration.
+   * - The filter as one extracted cell would have been simulated from
+       Magic's flat netlist, one device a finger, at about three times the
+       cost, and the benches that included the filter's schematic would have
+       kept simulating it (finding 24).
+     - serious
+     - The filter's own netlist merges parallel fingers and parallel
+       capacitor units (``scripts/merge_fingers.py``). The trim, model, margin
+       and agreement benches list the filter in ``cell`` and include none of
+       its schematic files.
+     - The run times in the design notes (whole filter drawn, run time) and
+       the CI time in the README.

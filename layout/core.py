@@ -423,7 +423,7 @@ def trunk_columns(rows, capacitors, left, right):
     return trunk_x
 
 
-def levels(pins, trunk_x):
+def levels(pins, trunk_x, gap=TRACK_GAP):
     """Pack the tracks of one side of a row: nets whose spans do not meet share a level."""
     spans = {}
     for net, x, *_ in pins:
@@ -436,7 +436,7 @@ def levels(pins, trunk_x):
     ends, level = [], {}
     for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
         for n, end in enumerate(ends):
-            if end + TRACK_GAP <= low - 0.3:
+            if end + gap <= low - 0.3:
                 break
         else:
             n = len(ends)

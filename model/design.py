@@ -18,28 +18,34 @@ from gain_codes import GAIN_BY_CODE
 # phase 1 differs from the static gain of the linearity bench by the factor
 # fitted to a whole-filter run.
 DEFAULT_CODE = 4
-GAIN_FACTOR = 0.9803
+GAIN_FACTOR = 0.99173
 GAIN_DEFAULT = GAIN_BY_CODE[DEFAULT_CODE] * GAIN_FACTOR
 
-# Parasitics absorbed into the branches (half circuit, F). The gain factor,
-# the capacitance on Y and the CR1 plate are fitted to the whole-filter
-# impulse response at tt on the extracted core at the default code (f0
-# 1004.7 kHz, bw 536.2 kHz, peak -0.697 dB, with the arrays drawn for the
-# previous fit). The capacitance from Y to the output is the output-to-input
-# capacitance of the linearity bench (101 fF), the CR2 plate comes from an
-# earlier run of the same kind, the pair's share of the input from the
-# operating point of the first amplifier, and the rest are estimates from the
-# first switch sizes.
+# Parasitics absorbed into the branches (half circuit, F). The CRf and CR2
+# plates, the capacitance on X and the wiring from X to Y and between the
+# halves of Y come from the model bench's capacitance run on the extracted
+# filter at tt. The gain factor, the capacitance on Y and the CR1 plate are
+# fitted to the whole-filter impulse response of the extracted filter at tt
+# at the default code (f0 963.3 kHz, bw 565.0 kHz, peak -2.15 dB, with the
+# arrays drawn for the previous values). The capacitance from Y to the output
+# is the output-to-input capacitance of the linearity bench (101 fF), and the
+# pair's share of the input comes from the operating point of the first
+# amplifier.
 PARASITICS = dict(
-    plate_r1=0.703e-15,
-    plate_rf=40e-15,
-    plate_r2=1.46e-15,
-    node_x=27e-15,
-    node_y=24.4e-15,
+    plate_r1=24.6e-15,
+    plate_rf=113.9e-15,
+    plate_r2=24.6e-15,
+    node_x=281.4e-15,
+    node_y=167.6e-15,
     c_y_out=101e-15,
     c_y_src=38.4e-15,
     source_gain=0.7,
 )
+
+# Wiring in parallel with the floating capacitors, which the drawn arrays of
+# C2 and C3 give up: X to Y in each half, and YP to YN (as a half-circuit C3)
+WIRING_XY = 102.0e-15
+WIRING_YY = 41.1e-15
 
 # Fixed capacitors, the others are solved
 C2 = 2.0e-12
@@ -54,6 +60,9 @@ def ideal():
 
 def compensate(total, parasitics):
     """Drawn values: each branch less the parasitics in parallel with it
+
+    C2 and C3 here include the wiring beside them, which the arrays give up
+    (WIRING_XY and WIRING_YY).
 
     The amplifier's input two-port is bootstrapped, so its capacitance to
     the output counts (1 - G) times and that to the pair source

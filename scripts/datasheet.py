@@ -512,27 +512,28 @@ def readme_parts(path):
 
 # layout
 
-def core_size(gds, python, given):
-    """Width and height of the drawn core in um, and where they come from"""
+def core_size(gds, python, given, cell="core"):
+    """Width and height of a drawn cell (the core unless named) in um, and where they come from"""
+    option = "--core-size" if cell == "core" else "--filter-size"
     if given:
         match = re.fullmatch(r"([\d.]+)x([\d.]+)", given)
         if not match:
-            raise InputError(f"--core-size {given} is not WIDTHxHEIGHT in um")
+            raise InputError(f"{option} {given} is not WIDTHxHEIGHT in um")
         return float(match[1]), float(match[2]), "given on the command line of the generator"
     if not gds.is_file():
-        raise InputError(f"{gds} is missing, so the datasheet has no core area (or give --core-size)")
+        raise InputError(f"{gds} is missing, so the datasheet has no {cell} area (or give {option})")
     if not python:
-        raise InputError("no KLayout Python (PYTHON_EXE or --klayout-python) to read the core area from "
-                         f"{gds} (or give --core-size)")
+        raise InputError(f"no KLayout Python (PYTHON_EXE or --klayout-python) to read the {cell} area from "
+                         f"{gds} (or give {option})")
     script = ("import sys, klayout.db as db\n"
               "layout = db.Layout(); layout.read(sys.argv[1])\n"
-              "box = layout.cell('core').dbbox(); print(box.width(), box.height())\n")
-    result = subprocess.run([python, "-c", script, str(gds)], capture_output=True, text=True)
+              "box = layout.cell(sys.argv[2]).dbbox(); print(box.width(), box.height())\n")
+    result = subprocess.run([python, "-c", script, str(gds), cell], capture_output=True, text=True)
     words = result.stdout.split()
     if result.returncode != 0 or len(words) != 2:
-        raise InputError(f"{python} could not read the core's box from {gds}: {result.stderr.strip()}")
-    return (number(words[0], gds, "core width"), number(words[1], gds, "core height"),
-            f"the bounding box of the core cell in {project_path(gds)}, read with KLayout")
+        raise InputError(f"{python} could not read the {cell} cell's box from {gds}: {result.stderr.strip()}")
+    return (number(words[0], gds, f"{cell} width"), number(words[1], gds, f"{cell} height"),
+            f"the bounding box of the {cell} cell in {project_path(gds)}, read with KLayout")
 
 
 # plots
@@ -691,9 +692,9 @@ def markdown(inputs):
     # specification
     out += ["", "## Specification", "",
             f"Every row is from {signoff}, except the core's own row, which is from the core's sign-off run of "
-            f"{core['date']}. The source says whether a figure comes from the extracted core (the drawn amplifier "
-            "core, extracted, with the switches, clock generator and capacitor arrays from their schematics), "
-            "from the schematic alone or from the model. A stretch row is printed and gates nothing. A row with a "
+            f"{core['date']}. The source names the extracted cells that a figure's bench simulated (the whole "
+            "filter is drawn and extracted as one cell, biquad), or says that it comes from the schematic alone "
+            "or from the model. A stretch row is printed and gates nothing. A row with a "
             "statistic over mismatch samples shows, at each of its corners, the figure that its limit judges: the "
             "mean less three sigma against a lower limit, the mean plus three sigma against an upper one.", ""]
     out += table(["Row", "Limit", "Unit", *corners, "Source", "Status"],
@@ -798,12 +799,17 @@ def markdown(inputs):
                    *noise["cells"].values(), noise["status"]]])
 
     # layout
+    filter_width, filter_height, filter_source = inputs["filter_area"]
     out += ["", "## Layout", "",
-            f"The amplifier core (amplifier, trim devices and bias) is drawn and measures {width:.1f} um by "
-            f"{height:.1f} um, {width * height:,.0f} um2 ({area_source}). The switches, the clock generator and "
-            "the capacitor arrays are delivered as schematics, so the area of the whole filter is not given.", "",
+            f"The whole filter is drawn as one cell and measures {filter_width:.1f} um by {filter_height:.1f} um, "
+            f"{filter_width * filter_height:,.0f} um2 ({filter_source}). The core is placed at the bottom, the "
+            "switch row and the clock generator above it with the phase lines between VSS shields, and the "
+            "capacitor arrays on top.", "",
+            f"![Filter layout]({inputs['filter_picture']})", "",
+            f"The amplifier core (amplifier, trim devices and bias) measures {width:.1f} um by "
+            f"{height:.1f} um, {width * height:,.0f} um2 ({area_source}).", "",
             f"![Core layout]({inputs['layout_picture']})", "",
-            "The layout picture is written by `layout/plot.py`."]
+            "The layout pictures are written by `layout/plot.py`."]
 
     # open items
     if inputs["items"]:
@@ -864,8 +870,9 @@ def gather(options, model):
     supply = {corner: printed(options.run / "spec" / "linearity" / corner / "run.log", ("supply_ua",))["supply_ua"]
               for corner in corners}
     diagram, ports = readme_parts(options.readme)
-    if not options.layout_picture.is_file():
-        raise InputError(f"{options.layout_picture} is missing (written by layout/plot.py)")
+    for picture in (options.layout_picture, options.filter_picture):
+        if not picture.is_file():
+            raise InputError(f"{picture} is missing (written by layout/plot.py)")
 
     plots = {name: options.output.parent / file for name, file in PLOTS.items()}
     window = find_row(config, "bandwidth_mismatch")
@@ -877,6 +884,8 @@ def gather(options, model):
         "crossings": read_crossings(options.crossings), "supply": supply, "diagram": diagram, "ports": ports,
         "area": core_size(options.gds, options.klayout_python, options.core_size), "plots": plots,
         "layout_picture": os.path.relpath(options.layout_picture, options.output.parent),
+        "filter_area": core_size(options.filter_gds, options.klayout_python, options.filter_size, "biquad"),
+        "filter_picture": os.path.relpath(options.filter_picture, options.output.parent),
         "drawing": {
             "response": response, "gain": gains, "window": (window["min"], window["max"]),
             "colours": dict(zip(corners, COLOURS)),
@@ -902,6 +911,9 @@ def main(arguments):
     parser.add_argument("--klayout-python", default=os.environ.get("PYTHON_EXE"))
     parser.add_argument("--core-size", help="WIDTHxHEIGHT of the core in um, in place of reading the GDS")
     parser.add_argument("--layout-picture", type=Path, default=ROOT / "doc" / "core_layout.png")
+    parser.add_argument("--filter-gds", type=Path, default=ROOT / "build" / "layout" / "biquad.gds")
+    parser.add_argument("--filter-size", help="WIDTHxHEIGHT of the filter in um, in place of reading the GDS")
+    parser.add_argument("--filter-picture", type=Path, default=ROOT / "doc" / "biquad_layout.png")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     options = parser.parse_args(arguments)
 

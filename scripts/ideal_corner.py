@@ -21,7 +21,8 @@ def main():
     data["generated_by"] = "scripts/ideal_corner.py from model/design.py ideal()"
     data["gain_by_code"] = [ideal.gain] * len(data["gain_by_code"])
     data["static_gain"] = ideal.gain
-    data["drawn_ff"] = {name: getattr(ideal, name) / FEMTO for name in ("cr1", "crf", "cr2", "c1", "c2", "c3")}
+    # to the attofarad, so that the last bits of the solver's arithmetic do not change the file
+    data["drawn_ff"] = {name: round(getattr(ideal, name) / FEMTO, 3) for name in ("cr1", "crf", "cr2", "c1", "c2", "c3")}
     OUTPUT.write_text(json.dumps(data, indent=1) + "\n")
     print(f"ideal_corner: G {ideal.gain:.5f}, wrote {OUTPUT}")
     return 0

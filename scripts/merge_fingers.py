@@ -7,6 +7,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
+MIM = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", re.I)
 PARAM = re.compile(r"(\w+)=(\S+)")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -39,11 +40,25 @@ def merge(text):
 
     Fingers are parallel when they share model, gate, bulk, length and the
     pair of source and drain nets in either order. Widths, junction areas and
-    perimeters add, and ng counts the fingers.
+    perimeters add, and ng counts the fingers. Capacitor units between the same
+    plates become one unit of their total area and perimeter, so that its
+    mismatch is that of their sum.
     """
     out, groups, order = [], OrderedDict(), []
+    plates = OrderedDict()
     seen_subckt = False
     for line in logical_lines(text):
+        unit = MIM.match(line)
+        if unit:
+            name, top, bottom, rest = unit.groups()
+            params = dict(PARAM.findall(rest))
+            if "w" not in params or "l" not in params or set(params) - {"w", "l"}:
+                raise NetlistError(f"{name} is a cap_cmim with other parameters than w and l")
+            w, l = number(params["w"]), number(params["l"])
+            group = plates.setdefault((top, bottom), {"name": name, "area": 0.0, "perimeter": 0.0})
+            group["area"] += w * l
+            group["perimeter"] += 2 * (w + l)
+            continue
         match = MOS.match(line)
         if not match:
             if line.lower().startswith(".subckt"):
@@ -89,13 +104,19 @@ def merge(text):
                        f"l={length * 1e6:.6g}u ng={group['ng']} ad={group['ad'] * 1e12:.6g}p "
                        f"as={group['as'] * 1e12:.6g}p pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u"
                        + (f" {extra}" if extra else ""))
+    # parallel capacitor units as one rectangle of the same area and perimeter
+    for (top, bottom), group in plates.items():
+        half = group["perimeter"] / 2
+        root = max(half * half - 4 * group["area"], 0.0) ** 0.5
+        w, l = (half + root) / 2, (half - root) / 2
+        devices.append(f"{group['name']} {top} {bottom} cap_cmim w={w * 1e6:.6g}u l={l * 1e6:.6g}u")
     result = []
     for line in out:
         if line is None:
             result.extend(devices)
         else:
             result.append(line)
-    return "\n".join(result) + "\n", len(order)
+    return "\n".join(result) + "\n", len(order) + len(plates)
 
 
 def main():

@@ -49,6 +49,19 @@ def junctions(width):
             f"ps={2 * (width + 0.34):.4g}u pd={2 * (width + 0.34):.4g}u")
 
 
+def switch_fingers(width):
+    """Odd finger count of at most 5 um a finger, as the switch cells use"""
+    return 2 * math.ceil(max(width / 5 - 1, 0) / 2) + 1
+
+
+def finger_junctions(width, fingers):
+    """Drain and source geometry of a multi-finger device, shared inner diffusions 0.38 um"""
+    finger = width / fingers
+    area = finger * (0.34 + (fingers - 1) / 2 * 0.38)
+    perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + 0.34 + (fingers - 1) / 2 * 0.38)
+    return f"as={area:.6g}p ad={area:.6g}p ps={perimeter:.6g}u pd={perimeter:.6g}u"
+
+
 def deck(title, corner, body, control):
     name, section, vdd, temp = corner
     return "\n".join([
@@ -152,11 +165,14 @@ def device_rows(corner, polarity, folder):
 
 def switch_deck(corner):
     vdd = corner[2]
-    lines = [f".include {os.path.join(ROOT, 'cells', 'tgate.spice')}",
-             "vdd vdd 0 {vdd}", "vnode node 0 0"]
+    lines = ["vdd vdd 0 {vdd}", "vnode node 0 0"]
     for name, (wn, wp) in SWITCH_SIZES_UM.items():
+        ngn, ngp = switch_fingers(wn), switch_fingers(wp)
         lines.append(f"vprobe_{name} far_{name} node 1m")
-        lines.append(f"x_{name} node far_{name} vdd 0 vdd 0 tgate wn={wn}u wp={wp}u")
+        lines.append(f"xn_{name} node vdd far_{name} 0 sg13_lv_nmos w={wn}u l=0.13u ng={ngn} "
+                     f"{finger_junctions(wn, ngn)}")
+        lines.append(f"xp_{name} node 0 far_{name} vdd sg13_lv_pmos w={wp}u l=0.13u ng={ngp} "
+                     f"{finger_junctions(wp, ngp)}")
     probes = [f"i(vprobe_{name})" for name in SWITCH_SIZES_UM]
     control = "\n".join([
         "save " + " ".join(probes),

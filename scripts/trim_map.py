@@ -38,10 +38,11 @@ class Map:
     def __init__(self, corner, points=241):
         self.corner = corner
         self.gains = [corner.gain_by_code[code] for code in range(model.CODES)]
-        # Near +12 % of G the filter rings out, so the table stops at +10 %
-        # and a code beyond it reads the narrowest bandwidth, which no choice wants.
+        # Near +9.3 % of G at tt and slow the drawn filter rings out, so the
+        # table stops at +8 % and a code beyond it reads the narrowest
+        # bandwidth, which no choice wants.
         low = RATIO_RANGE[0] * min(self.gains) * 0.99
-        high = 1.10 * self.gains[DEFAULT_CODE]
+        high = 1.08 * self.gains[DEFAULT_CODE]
         self.grid = np.geomspace(low, high, points)
         d = model.design(corner, DEFAULT_CODE)
         self.widths = np.array([hz.figures(d.with_gain(gain)).bw for gain in self.grid])

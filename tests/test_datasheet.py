@@ -107,6 +107,7 @@ def case(tmp_path, monkeypatch):
     for run in ("biquad", "core"):
         os.utime(folder / "run" / run / "report.json", (REPORT_TIME, REPORT_TIME))
     (folder / "core_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    (folder / "biquad_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
     monkeypatch.setitem(sys.modules, "filter", fake_model())
     return folder
 
@@ -117,6 +118,7 @@ def arguments(folder, *extra):
             "--pending", str(folder / "pending"), "--mismatch", str(folder / "mismatch.md"),
             "--crossings", str(folder / "notes.md"), "--readme", str(folder / "readme.md"),
             "--core-size", "141.06x127.645", "--layout-picture", str(folder / "core_layout.png"),
+            "--filter-size", "215.0x331.4", "--filter-picture", str(folder / "biquad_layout.png"),
             "--output", str(folder / "doc" / "datasheet.md"), *extra]
 
 
@@ -208,6 +210,7 @@ def test_known_datasheet(case, drawn):
     assert "141.1 um by 127.6 um, 18,006 um2 (given on the command line of the generator)" in text
     assert "| crossing_case | a crossing misses settling at 0.132 % (limit 0.1 %) |" in text
     assert "![Core layout](../core_layout.png)" in text
+    assert "![Filter layout](../biquad_layout.png)" in text
     assert "```\n  INP --o/o-- X --[ amplifier ]-- OUTP\n```" in text
     assert "| CLK | input | 100 MHz clock |" in text
 

@@ -3,14 +3,18 @@
 import math
 import os
 import re
-import struct
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "build" / "pylib"))
+
+import gdstk
+
 TOLERANCE_UM = 0.1
 
 # Matched groups: every member's gate area (resistor body for the divider) must share one centroid.
@@ -37,77 +41,41 @@ ACTIV, GATPOLY, POLYRES = (1, 0), (5, 0), (128, 0)
 DEVICE_CELL = re.compile(r"(X[A-Z0-9]+)_\d+")
 
 
-def real8(data):
-    """GDSII eight-byte excess-64 real."""
-    sign = -1 if data[0] & 0x80 else 1
-    exponent = (data[0] & 0x7F) - 64
-    mantissa = int.from_bytes(data[1:8], "big") / 2 ** 56
-    return sign * mantissa * 16.0 ** exponent
-
-
 def read_gds(path):
-    """Cells of a GDSII file: rectangles by layer, and references as (cell, x, y, mirrored, angle)."""
-    data = Path(path).read_bytes()
-    cells, cell, element, unit = {}, None, None, 1e-3
-    position = 0
-    while position < len(data):
-        length, record = struct.unpack(">HB", data[position:position + 3])
-        body = data[position + 4:position + length]
-        position += length
-        if length == 0:
-            break
-        if record == 0x03:
-            unit = real8(body[0:8])
-        elif record == 0x06:
-            cell = cells.setdefault(body.rstrip(b"\0").decode(), {"boxes": {}, "refs": []})
-        elif record in (0x08, 0x2D):
-            element = {"kind": "boundary"}
-        elif record == 0x0A:
-            element = {"kind": "ref", "mirrored": False, "angle": 0.0}
-        elif record in (0x09, 0x0B, 0x0C):
-            element = {"kind": "other"}
-        elif element is not None and record == 0x0D:
-            element["layer"] = struct.unpack(">h", body)[0]
-        elif element is not None and record in (0x0E, 0x2E):
-            element["datatype"] = struct.unpack(">h", body)[0]
-        elif element is not None and record == 0x12:
-            element["name"] = body.rstrip(b"\0").decode()
-        elif element is not None and record == 0x1A:
-            element["mirrored"] = bool(struct.unpack(">H", body)[0] & 0x8000)
-        elif element is not None and record == 0x1C:
-            element["angle"] = real8(body)
-        elif element is not None and record == 0x10:
-            element["xy"] = np.array(struct.unpack(f">{len(body) // 4}i", body), dtype=float).reshape(-1, 2) * unit
-        elif element is not None and record == 0x11:
-            if element["kind"] == "boundary":
-                points = element["xy"]
-                x0, y0 = points.min(axis=0)
-                x1, y1 = points.max(axis=0)
-                if not all(x in (x0, x1) and y in (y0, y1) for x, y in points):
-                    raise AssertionError(f"a shape on {element['layer']}/{element['datatype']} is not a rectangle")
-                key = (element["layer"], element["datatype"])
-                cell["boxes"].setdefault(key, []).append((x0, y0, x1, y1))
-            elif element["kind"] == "ref":
-                x, y = element["xy"][0]
-                cell["refs"].append((element["name"], x, y, element["mirrored"], element["angle"]))
-            element = None
+    """Cells of a GDSII file: rectangles by layer, and references as (cell, x, y, mirrored, angle in radians)."""
+    cells = {}
+    for cell in gdstk.read_gds(str(path)).cells:
+        boxes = {}
+        for polygon in cell.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if not all(x in (x0, x1) and y in (y0, y1) for x, y in polygon.points):
+                raise AssertionError(f"a shape on {polygon.layer}/{polygon.datatype} is not a rectangle")
+            boxes.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
+        refs = [(ref.cell.name if isinstance(ref.cell, gdstk.Cell) else ref.cell, *ref.origin, ref.x_reflection,
+                 ref.rotation) for ref in cell.references]
+        cells[cell.name] = {"boxes": boxes, "refs": refs}
     return cells
+
+
+def moments(polygons):
+    """Area and first moments of polygons that do not overlap."""
+    area = moment_x = moment_y = 0.0
+    for polygon in polygons:
+        x, y = polygon.points[:, 0], polygon.points[:, 1]
+        xn, yn = np.roll(x, -1), np.roll(y, -1)
+        cross = x * yn - xn * y
+        # count clockwise outlines positive too
+        sign = 1.0 if cross.sum() >= 0 else -1.0
+        area += sign * cross.sum() / 2
+        moment_x += sign * ((x + xn) * cross).sum() / 6
+        moment_y += sign * ((y + yn) * cross).sum() / 6
+    return area, moment_x, moment_y
 
 
 def covered(boxes):
     """Area and centroid of the union of rectangles."""
-    xs = sorted({x for box in boxes for x in (box[0], box[2])})
-    ys = sorted({y for box in boxes for y in (box[1], box[3])})
-    area = moment_x = moment_y = 0.0
-    for x0, x1 in zip(xs, xs[1:]):
-        for y0, y1 in zip(ys, ys[1:]):
-            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-            if any(b[0] <= cx <= b[2] and b[1] <= cy <= b[3] for b in boxes):
-                piece = (x1 - x0) * (y1 - y0)
-                area += piece
-                moment_x += piece * cx
-                moment_y += piece * cy
-    return area, moment_x, moment_y
+    union = gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in boxes], [], "or")
+    return moments(union)
 
 
 def gates(cell):
@@ -139,7 +107,7 @@ def place(x, y, reference):
     _, ox, oy, mirrored, angle = reference
     if mirrored:
         y = -y
-    turn = math.radians(angle)
+    turn = angle
     return ox + x * math.cos(turn) - y * math.sin(turn), oy + x * math.sin(turn) + y * math.cos(turn)
 
 
@@ -227,3 +195,90 @@ def test_common_centroid(centroids, group):
         distance = float(np.hypot(*(np.array(centroids[name]) - reference)))
         assert distance <= TOLERANCE_UM, (
             f"{group}: {name} is {distance:.3f} um off the common centroid of {members[0]} (tolerance {TOLERANCE_UM} um)")
+
+
+# Capacitor arrays, as drawn by make arrays
+
+ARRAYS_GDS = ROOT / "build" / "layout" / "arrays.gds"
+MIM = (36, 0)
+UNIT_NAME = re.compile(r"X(CR1|CRF|CR2|C1|C2|C3)([PNAB])\d+")
+
+# The halves are common-centroid by construction, with every unit on the 5 nm grid,
+# so their centroids agree to a few nm. The tolerance is that of the core, where a
+# gradient of 1 % per 100 um mismatches the halves by 0.001 %.
+ARRAY_TOLERANCE_UM = 0.1
+
+# A unit's neighbour is the nearest MIM in line with it within this distance, which
+# is longer than the widest pitch inside an array and shorter than any between two.
+NEIGHBOUR_UM = 10.0
+ALIGNED_UM = 0.5
+ARRAY_NAMES = ["CR positive", "CR negative", "C1", "C2", "C3"]
+
+
+def array_name(capacitor, half):
+    if capacitor.startswith("CR"):
+        return "CR positive" if half == "P" else "CR negative"
+    return capacitor
+
+
+@pytest.fixture(scope="module")
+def mims():
+    assert ARRAYS_GDS.exists(), f"{ARRAYS_GDS} is missing, so the arrays cannot be checked (make arrays)"
+    library = gdstk.read_gds(str(ARRAYS_GDS))
+    top = {cell.name: cell for cell in library.cells}.get("arrays")
+    assert top is not None, "the GDS has no cell arrays"
+
+    # every placed unit and dummy: its array, capacitor, half, area and centroid
+    found = []
+    for reference in top.references:
+        match = UNIT_NAME.fullmatch(reference.cell.name)
+        if not match and reference.cell.name != "dummy":
+            continue
+        area, moment_x, moment_y = moments(reference.get_polygons(layer=MIM[0], datatype=MIM[1]))
+        assert area > 0, f"{reference.cell.name} has no MIM"
+        if match:
+            capacitor, half = match.groups()
+            found.append(dict(array=array_name(capacitor, half), capacitor=capacitor, half=half, area=area,
+                              x=moment_x / area, y=moment_y / area, name=reference.cell.name))
+        else:
+            found.append(dict(array="dummy", capacitor="", half="", area=area, x=moment_x / area, y=moment_y / area,
+                              name="dummy"))
+    print(f"read {ARRAYS_GDS}: {sum(m['array'] != 'dummy' for m in found)} units, "
+          f"{sum(m['array'] == 'dummy' for m in found)} dummies")
+    return found
+
+
+@pytest.mark.parametrize("capacitor", ["C1", "C2"])
+def test_array_centroid(mims, capacitor):
+    centroids = {}
+    for half in "PN":
+        units = [m for m in mims if m["capacitor"] == capacitor and m["half"] == half]
+        assert units, f"{capacitor}: no units of the half {half} in the GDS"
+        area = sum(m["area"] for m in units)
+        centroids[half] = np.array([sum(m["area"] * m["x"] for m in units) / area,
+                                    sum(m["area"] * m["y"] for m in units) / area])
+        print(f"{capacitor}: {len(units)} units of half {half}, centroid at "
+              f"({centroids[half][0]:.3f}, {centroids[half][1]:.3f}) um")
+    distance = float(np.hypot(*(centroids["N"] - centroids["P"])))
+    assert distance <= ARRAY_TOLERANCE_UM, (
+        f"{capacitor}: the negative half is {distance:.3f} um off the common centroid of the positive half "
+        f"(tolerance {ARRAY_TOLERANCE_UM} um)")
+
+
+@pytest.mark.parametrize("name", ARRAY_NAMES)
+def test_array_dummies(mims, name):
+    units = [m for m in mims if m["array"] == name]
+    assert units, f"{name}: no units in the GDS"
+    for unit in units:
+        for direction, (dx, dy) in {"left": (-1, 0), "right": (1, 0), "below": (0, -1), "above": (0, 1)}.items():
+            # nearest MIM in line with the unit on that side
+            nearest, reach = None, NEIGHBOUR_UM
+            for other in mims:
+                along = (other["x"] - unit["x"]) * dx + (other["y"] - unit["y"]) * dy
+                across = abs((other["x"] - unit["x"]) * dy) + abs((other["y"] - unit["y"]) * dx)
+                if 0 < along <= reach and across <= ALIGNED_UM:
+                    nearest, reach = other, along
+            assert nearest is not None, f"{name}: {unit['name']} has no dummy {direction} it, it is at the edge"
+            assert nearest["array"] in (name, "dummy"), (
+                f"{name}: {unit['name']} has {nearest['name']} of {nearest['array']} {direction} it, not a dummy")
+    print(f"{name}: every one of {len(units)} units has its own array or a dummy on each side")

@@ -65,3 +65,18 @@ def test_garbled_number_fails():
 def test_netlist_without_devices_fails():
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(".subckt empty A\nC0 A 0 1f\n.ends\n")
+
+
+def test_parallel_capacitor_units_keep_area_and_perimeter():
+    units = "".join(f"X{k} XP VSS cap_cmim w=4.7u l=4.7u\n" for k in range(10, 14))
+    text, count = merge_fingers.merge(CASE.read_text().replace(".ends", units + "X20 VSS XP cap_cmim w=3u l=2u\n.ends"))
+    merged = [line.split() for line in text.splitlines() if "cap_cmim" in line]
+    assert count == 6
+    assert len(merged) == 2
+    params = dict(re.findall(r"(\w+)=(\S+)", " ".join(merged[0])))
+    w, l = float(params["w"][:-1]), float(params["l"][:-1])
+    assert merged[0][1:3] == ["XP", "VSS"]
+    assert w * l == pytest.approx(4 * 4.7 * 4.7, rel=1e-5)
+    assert 2 * (w + l) == pytest.approx(4 * 4 * 4.7, rel=1e-5)
+    # a unit drawn with its plates the other way round stays apart
+    assert merged[1][1:3] == ["VSS", "XP"]

@@ -14,7 +14,7 @@ The filter is the band-pass Sallen-Key of Serra, Paulino and Goes ("A Switched-C
                             +--o/o-- CR2 -- VCMI    |
                             +--[ amplifier, G ]-----+-- OUTP/OUTN --> next stage
                                   ^ TRIM[3:0]
-  CLK --> clock generator --> P1, P1B, P2, P2B --> every transmission gate
+  CLK --> clock generator --> P1, P1B, P2, P2B --> every switch
   IBIAS --> bias --> amplifier currents, VBD, VCMI
 ```
 
@@ -22,28 +22,30 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-The amplifier core (amplifier, trim devices and bias) is drawn by `layout/core.py`, checked by KLayout's DRC and Magic and netgen's LVS, and extracted with Magic. Every filter bench simulates that extracted core, with its parallel fingers merged back into devices by `scripts/merge_fingers.py`. The switches, the clock generator and the capacitor arrays are simulated from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
+Every block is drawn, each by a script of its own under `layout/`: the amplifier core (amplifier, trim devices and bias), six flat switch cells, the clock generator and the capacitor arrays, which `layout/biquad.py` assembles into the filter, one cell of 209 x 309 um. Each cell is checked by KLayout's DRC and Magic and netgen's LVS in `signoff/filter.toml` (the core also in `signoff/core.toml`), and the filter is extracted with Magic as one cell. The filter benches simulate that extraction, with its parallel fingers and capacitor units merged back into devices by `scripts/merge_fingers.py`, and the amplifier benches the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_low | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after trim | 980 to 1020 kHz | 1000.1 | 999.8 | 1002.9 | 999.8 | 1002.3 | extracted core | U |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 496.8 | 514.9 | 500.4 | 514.2 | 498.3 | extracted core | U |
-| -3 dB bandwidth at code 4 (reported) | none | 496.8 | 538.7 | 500.4 | 619.4 | 588.4 | extracted core | U |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 492.2 to 513.1 | | | | | extracted core | U |
-| Peak gain after trim | -1 to 1 dB | 0.06 | 0.54 | 0.05 | -0.12 | 0.04 | extracted core | U |
-| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.02 |  |  |  |  | extracted core | U |
-| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.013 | 0.035 | 0.008 | 0.031 | 0.005 | extracted core | U |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 | extracted core | U |
-| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.373 |  |  |  |  | extracted core | U |
-| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.25 |  |  |  |  | model against the extracted core | U |
-| Downward trim margin, nominal | at least 0 % | 2.54 | 3.29 | 2.73 | 5.19 | 4.53 | model from block simulations of the extracted core | U |
-| Upward trim margin, nominal | at least 0 % | 6.32 | 5.11 | 6.41 | 2.20 | 3.39 | model from block simulations of the extracted core | U |
-| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.2 | -95.8 | -78.8 | -75.0 | -114.8 | model | U |
-| In-band output noise (stretch, estimate) | at most 400 uVrms | 343 | 302 | 380 | 359 | 377 | model | U |
-| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -0.21 (open) | | 0.25 | 2.60 | | model from block simulations of the extracted core | U |
-| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 4.10 | | 4.42 | 0.19 | | model from block simulations of the extracted core | U |
+| Centre frequency after trim | 980 to 1020 kHz | 1022.0 | 997.4 | 1052.4 | 996.9 | 1050.1 | extracted filter | V |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 509.0 | 502.6 | 507.0 | 505.3 | 498.0 | extracted filter | V |
+| -3 dB bandwidth at code 4 (reported) | none | 481.6 | 478.6 | 535.4 | 548.0 | 614.0 | extracted filter | V |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 495.7 to 530.2 | | | | | extracted filter | V |
+| Peak gain after trim | -1 to 1 dB | -0.30 | -0.41 | -0.02 | -0.49 | 0.03 | extracted filter | V |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.16 |  |  |  |  | extracted filter | V |
+| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.050 | 0.027 | 0.053 | 0.085 | 0.038 | extracted filter | V |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 | extracted core | V |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.433 |  |  |  |  | extracted filter | V |
+| Slowest phase edge on the filter's phase nets | at most 100 ps | 44.0 | 60.4 | 35.0 | 65.3 | 46.1 | extracted filter | V |
+| Non-overlap gap, smaller and larger | 150 to 400 ps | 229 to 231 | 367 to 371 | 159 to 160 | 366 to 370 | 226 to 227 | extracted filter | V |
+| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 14.3 |  |  |  |  | model against the extracted filter | V |
+| Downward trim margin, nominal | at least 0 % | 0.60 | 0.21 | 1.69 | 1.85 | 3.83 | model from block simulations of the extracted filter | V |
+| Upward trim margin, nominal | at least 0 % | 7.94 | 7.82 | 7.26 | 5.21 | 3.92 | model from block simulations of the extracted filter | V |
+| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.4 | -98.1 | -79.5 | -75.4 | -113.9 | model | V |
+| In-band output noise (stretch, estimate) | at most 400 uVrms | 360 | 316 | 393 | 380 | 399 | model | V |
+| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -2.54 (open) | | -1.22 (open) | -0.92 (open) | | model from block simulations of the extracted filter | V |
+| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 4.83 | | 4.60 | 2.44 | | model from block simulations of the extracted filter | V |
 
-The run U is the sign-off inside `.ci/run` (`make check`, which runs `signoff run` on `signoff/biquad.toml` and `signoff/core.toml`) on a fresh clone of commit 9b07c6d on 2026-12-24, with an empty HOME and nothing else running, the design as committed. It ended `SIGNOFF OPEN` for the filter and the core, with every miss on the pending list, and the whole `.ci/run` took 29.1 minutes of wall time and 192 CPU-minutes of user time on 8 cores (`/usr/bin/time -v`), within the project's bars of 40 minutes and 220 CPU-minutes. The gain deviation at slow_hot (2.002 %) and the downward trim margin at tt (-0.21 % at three sigma) miss and are listed with their attempts, and the peak gain at slow (0.54 dB) meets the limit but not the goal of 0.5 dB. Against the run T of commit 5a754c9, the design is the same and three benches changed (design notes, run time): the trim bench starts each corner from its own end state, which moved the typical bandwidth from 497.3 to 496.8 kHz and the model agreement from 0.35 % to 0.25 %, and the margin bench simulates G at its three codes apart, which moved the margins by up to 0.04 %. `make mismatch` of 2026-12-24, on the same design and map before those bench changes, trimmed every one of the eight samples at slow, fast, slow_hot and fast_low to 490.9 to 517.6 kHz (`doc/mismatch.md`); three samples at slow peak at 1.18 to 1.36 dB, above the goal of 1 dB for every sample (listed). `make crossings` at the three crossings left is in `doc/design-notes.md`.
+The run V is `signoff run` on `signoff/biquad.toml`, `signoff/filter.toml` and `signoff/core.toml` on commit 190d64e on 2026-12-24, the drawn filter as committed, started by hand on the project's build. The bandwidth is trimmed into its window at every corner, but the centre frequency misses at tt, fast and fast_low (1022.0, 1052.4 and 1050.1 kHz), because the plates' routing, which the design now absorbs, does not follow the MIM capacitors over the passives' corners. The model reads the drawn filter 14.3 % narrow at tt, so the map from the model puts the typical part at code 3, one mismatch sample trims to 530.2 kHz and the downward trim margin at three sigma is negative at tt, fast and slow_hot. The gain deviation at slow_hot (2.002 %) is unchanged. Every miss is on the pending list with its figure, and the design notes (whole filter drawn) compare the drawn filter with the schematic of the run U, the last sign-off before the filter was drawn. `make mismatch` and `make crossings` have not been run on the drawn filter.
 
 The filter has no synthesised logic. The clock generator and the trim inverters are transistors in the filter's own netlist, so there is no OpenROAD flow and no logic fault. `signoff/pending` lists every row that is not met, with its figure and reason. [The datasheet](doc/datasheet.md) has every row at every corner, the mismatch samples, the crossings of the ranges, the trim procedure and the layout, generated by `make datasheet` from the last sign-off run and the recorded runs.
 
@@ -96,14 +98,14 @@ make check       # generated files, tests, then signoff run on every configurati
 
 `make mismatch` runs the trim bench with eight samples at slow, fast, slow_hot and fast_low and writes `doc/mismatch.md`, and `make crossings` runs every bench at the crossings of the ranges. Both take far longer than CI and run outside it. `make corner` runs the model bench at the five corners, copies their corner files to `model/corner_<name>.json` and rebuilds the trim map from them, `make start-state` runs the trim bench at the five corners and writes `benches/start_state.json`, the end states from which its untrimmed runs without mismatch start with a short lead-in, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff`.
 
-`make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make extract` the core's layout, extraction and merged netlist, `make caps` the capacitor arrays from the model (and the ideal corner file of the model tests), and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
+`make sim BENCH=tone CORNER=slow` runs one bench at one corner. `make tables` regenerates the gm/ID, switch and inverter tables under `tables/`, `make extract` every layout, the extractions of the core and the filter and their merged netlists, `make caps` the capacitor arrays from the model (and the ideal corner file of the model tests), and `make gains` the static G(code) table from the linearity bench, which the capacitor design point uses. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: amp, bias, core, tgate, clkgen, caps (generated), biquad |
-| layout/ | the core's layout script and its picture |
+| cells/ | one SPICE subcircuit a block: amp, bias, core, the six switch cells sw_*, clkgen, arrays (generated), biquad, and the per-capacitor subcircuits of the benches, caps (generated) |
+| layout/ | one layout script a block (core, switches, clkgen, arrays) and the filter's assembly, biquad, with the picture script |
 | benches/ | ngspice decks, their post scripts, the trim bench and the block simulations of the model |
 | model/ | charge-conservation H(z), the model at a corner, capacitor design point, corner files, trim map |
 | scripts/ | generators of the tables, the capacitor arrays, the G(code) table, the trim map and the datasheet, the finger merge, the crossing and mismatch runs |

@@ -193,3 +193,56 @@ A whole-filter transient of 1 us took 28 s on one thread with the schematic core
 The whole `.ci/run` on a fresh clone of commit 559d546, with an empty HOME, took 1237 s on 8 cores and 94 CPU-minutes of user time, and ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the core (2026-12-23).
 
 Before the core was drawn, one 5 us whole-filter transient (the `tone` bench at tt) took 214 s on one thread while four other runs shared the machine (2026-12-23). The impulse bench runs 8.55 us, about 4.5 minutes on one thread. The whole `signoff run signoff/biquad.toml` took 26 minutes on 8 cores, with the crossing runs sharing the machine. The whole `.ci/run` on a fresh clone of main, with an empty HOME, took 1199 s (20 minutes) on 8 cores and 110 CPU-minutes of user time, and ended SIGNOFF OPEN (2026-12-23). On 2 cores it is estimated at about 55 minutes (110 CPU-minutes over two cores), not run.
+
+## The whole filter drawn
+
+Every block is now drawn, each by a script of its own under `layout/`, and the filter is extracted as one cell. The switches are six flat cells (`cells/sw_*.spice`), one for each branch and two for the benches' next stage, 12.97 um tall with their ports on Metal2 strips at the top edge. The clock generator is flat (`cells/clkgen.spice`). The capacitor arrays are one cell (`cells/arrays.spice`, written by `scripts/caps.py`) on one cap_cmim unit, with the halves of C1 and C2 in columns PNNPPNNPPNNP, so that they share one centroid, and a ring of dummy units. `layout/biquad.py` places the core at the bottom, the switch row and clock generator above it, the four phase lines between VSS shields above the row, a channel of Metal3 tracks above them, and the arrays on top, with the negative half mirrored about the core's axis. The filter measures 209 x 309 um (64,614 um2 from LVS).
+
+Every drawn cell has zero DRC errors and an LVS match in `signoff/filter.toml`. Magic writes 953 devices for the filter, and `scripts/merge_fingers.py`, which now also merges parallel capacitor units into one unit of their area and perimeter, leaves 133.
+
+### Design failures
+
+- Capacitor arrays. The first pattern put both halves in every routing channel, and the extraction gave 418 fF from XP to XN and 107 fF from YP to XN. One half a column, reordered buses and VSS lines in the channels brought these to 18 fF and 2 fF. A pattern that put only the positive half beside the dummy columns left C1's halves 1.3 % apart and Y's capacitance to VSS 22 to 29 % apart; PNNPPNNPPNNP brought them to 0.46 % and 0.73 %. Magic left the substrate of the arrays floating until a substrate tap was added.
+- Clock generator, first drawing. Every net ran to a Metal2 strip at the side of the cell and picked up 50 to 60 fF, which tripled the gap (637 ps at tt). Each gate's NMOS and PMOS now share a column, and the cell is 24 um tall instead of 47 um.
+- Clock generator on the drawn phase lines. The lines carry 49 to 92 fF a phase (P1, P2, P1B, P2B) with the clock generator's own wiring, against the 10 fF estimate, and the slowest edge of the cell reached 145 ps at slow and 159 ps at slow_hot. The NAND output and the pass gate limited it, so widening the last driver did not help. The NMOS line is now three tapered inverters (3/6, 6/12, 10/20 um) in place of the pass gate and one driver, the PMOS line two (4.5/9, 19.98/40 um), the NANDs 6/6 um, and the feedback takes one inverter from each P line. On the phase nets of the extracted filter the edge is then at most 66 ps (slow_hot), and the gap ran from 145 ps at fast to 332 ps at slow_hot, under the row's 150 ps at fast. Feedback inverters of 0.7/1.4 um, in place of 1/2 um, centre it at 159 ps at fast and 371 ps at slow (`clock` bench of the filter, 2026-12-24). The clock generator draws 220 uW at tt on the cell's own bench, 40 uW more than before.
+- Phase high level. The model bench read two phase ends in one period, because the switch gates kick P1 about 50 mV above the supply as it falls, and the bench took 95 % of the peak as its threshold. It now takes the phase's high level from its median.
+- Parasitics of the drawn plates. The extracted filter puts 27 to 30 fF on each CR1 plate, 111 to 114 fF on CRf's, 24 to 25 fF on CR2's, 281 fF on X and 59 fF on Y (model bench, capacitance run at tt), against 0.7, 40, 1.5, 27 and 24 fF in the design. Most of it is the routing from the switch row to the arrays. The design now absorbs these values, so the drawn CR2 is a single remainder unit of 10.4 fF, CR1 one unit and a remainder, and the unit is 28.7 fF (4.28 um) so that C1 and C2 fill whole columns of six. The wiring from X to Y (102 fF a half) and between YP and YN (41 fF as a half-circuit C3) is part of C2 and C3 in the model's capacitance run, and the drawn C2 and C3 give it up.
+- Clock feedthrough onto the plates. The first assembly took every switch port up to the channel on Metal2, 1 um from the switch's own CK and CKB strips for about 35 um. The phase lines then reached the CR2 plate through 2.0 fF from P1B against 0.6 fF from P1. A plate that couples to a clock edge while it sits on Y and to the opposite edge while it sits on VCMI pumps charge between them, and Y settled 70 mV below VCMI at tt (trim bench, end state of the untrimmed run), which took the filter's G about 7 % below the gain of the amplifier bench: 787 kHz at code 4 against 516 kHz in the model. The ports A and B now rise on Metal4, and the row's gap at the axis widens until their columns miss the core's trunks. The CR2 plate then sees 1.0 fF from P1B and 0.6 fF from P1.
+
+### Drawn against the schematic with estimates
+
+The run U is the last sign-off of the schematic filter with the estimated wires (README), and the run V the sign-off of the drawn filter on 2026-12-24 (`signoff run signoff/biquad.toml` on commit 190d64e, the design as committed). Bandwidth at code 4 is untrimmed; the rest are after trim.
+
+| Figure | Run | tt | slow | fast | slow_hot | fast_low |
+|---|---|---|---|---|---|---|
+| Bandwidth at code 4 (kHz) | U | 496.8 | 538.7 | 500.4 | 619.4 | 588.4 |
+| | V | 481.6 | 478.6 | 535.4 | 548.0 | 614.0 |
+| Code | V | 3 | 3 | 5 | 6 | 9 |
+| Bandwidth after trim (kHz) | U | 496.8 | 514.9 | 500.4 | 514.2 | 498.3 |
+| | V | 509.0 | 502.6 | 507.0 | 505.3 | 498.0 |
+| Centre frequency (kHz) | U | 1000.1 | 999.8 | 1002.9 | 999.8 | 1002.3 |
+| | V | 1022.0 | 997.4 | 1052.4 | 996.9 | 1050.1 |
+| Peak gain (dB) | U | 0.06 | 0.54 | 0.05 | -0.12 | 0.04 |
+| | V | -0.30 | -0.41 | -0.02 | -0.49 | 0.03 |
+
+The trim now spans the corners better than before, but the centre frequency moves by 5.5 % between the corners, against 0.3 % in the schematic. The plates' routing is now a large part of each small branch (24 of 34 fF on CR2, 25 of 59 fF on CR1), and it does not follow the MIM capacitors, which move by +-10 % between the worst-case and best-case passives. At fast and fast_low the MIM is 10 % smaller while the routing stays, so the branch ratios and f0 move up by 5 %. The fix is shorter plate routing (CR1, CRf and CR2 beside the switch row instead of in the arrays above the channel), so that the drawn units carry most of each branch again; it is not done, and the centre frequency rows at tt, fast and fast_low are listed.
+
+Extracted wiring on each net of the filter (run V's layout, `build/pex/biquad.spice`), against the estimates of the schematic:
+
+| Net | Estimate (fF) | Extracted (fF) | Of which |
+|---|---|---|---|
+| XP, XN | 8 | 293 | 109 to Y beside C2, 18 between the halves |
+| YP, YN | 4 | 197, 186 | 109 and 104 to X, 23 between the halves, 32 and 23 inside the core |
+| OUTP, OUTN | 20 | 119, 132 | 96 inside the core |
+| CR1 plates | none | 18 | |
+| CRf plates | none | 61, 59 | |
+| CR2 plates | none | 21 | |
+| P1, P1B, P2, P2B | 10 | 68, 66, 72, 75 | the clock generator's own wiring included |
+
+### Model against the drawn filter
+
+The model takes every plate and node capacitance from an AC run of the extracted filter's own switches, capacitor units and wiring (the clock held off), and the channel charges from its extracted switches, clocked by the clock generator with the filter's phase-line wiring. At tt the model reads 412.6 kHz at code 4 against 481.6 kHz from the transistors (14.3 %, agreement bench of run V), f0 997.9 against 1022.4 kHz and the peak 1.60 against 0.22 dB. Before the plates rose on Metal4 it read 494.5 kHz against 565.0 kHz (12.5 %), and before that 516 against 787 kHz, when the clock feedthrough pumped Y 70 mV below VCMI. The remaining gap has not been traced. The model's G comes from the amplifier bench with Y driven at VCMI, while the drawn filter's Y settles where its own charge balance puts it (30 mV below VCMI at tt in the first run after the Metal4 fix), so the next thing to check is G at the filter's own Y. Because the trim map comes from the model, the typical part sits at code 3 instead of 4, with less downward reach.
+
+### Run time
+
+The supply-power bench (3 us of the whole filter at tt, on one thread, `signoff sim` alone on the machine except one other run) took 141 s on the schematic filter with the extracted core and 154 s on the drawn filter's merged netlist, 9 % more (2026-12-24). Magic's flat netlist would have 953 devices instead of 133. A trim run of the drawn filter against the core alone was not timed side by side.
