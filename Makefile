@@ -49,6 +49,7 @@ leaves: $(PYLIB)/gdstk
 	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/switches.py $(DRAWN)
 	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/clkgen.py $(DRAWN)/clkgen.gds
 	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/arrays.py $(DRAWN)/arrays.gds
+	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/plates.py $(DRAWN)
 
 layout: leaves
 	PYTHONPATH=$(PYLIB) $(PYTHON_EXE) layout/biquad.py $(DRAWN)/biquad.gds

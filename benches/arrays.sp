@@ -6,14 +6,10 @@ Capacitor arrays, capacitance of every capacitor at 1 MHz
 
 .include arrays_design.spice
 
-XARRAYS r1p r1n rfp rfn r2p r2n xp xn yp yn vss arrays
+XARRAYS rfp rfn xp xn yp yn vss arrays
 
-VR1P r1p 0 dc 0 ac 0
-VR1N r1n 0 dc 0 ac 0
 VRFP rfp 0 dc 0 ac 0
 VRFN rfn 0 dc 0 ac 0
-VR2P r2p 0 dc 0 ac 0
-VR2N r2n 0 dc 0 ac 0
 VXP xp 0 dc 0 ac 0
 VXN xn 0 dc 0 ac 0
 VYP yp 0 dc 0 ac 0
@@ -25,16 +21,6 @@ set num_threads=1
 let scale = 1e15 / (2 * pi * 1e6)
 
 * drive one port at a time and read the plates around it
-alter vr1p ac = 1
-ac lin 1 1meg 1meg
-let value = imag(i(vvss)) * scale
-set cr1p = "$&value"
-alter vr1p ac = 0
-alter vr1n ac = 1
-ac lin 1 1meg 1meg
-let value = imag(i(vvss)) * scale
-set cr1n = "$&value"
-alter vr1n ac = 0
 alter vrfp ac = 1
 ac lin 1 1meg 1meg
 let value = imag(i(vvss)) * scale
@@ -45,16 +31,6 @@ ac lin 1 1meg 1meg
 let value = imag(i(vvss)) * scale
 set crfn = "$&value"
 alter vrfn ac = 0
-alter vr2p ac = 1
-ac lin 1 1meg 1meg
-let value = imag(i(vvss)) * scale
-set cr2p = "$&value"
-alter vr2p ac = 0
-alter vr2n ac = 1
-ac lin 1 1meg 1meg
-let value = imag(i(vvss)) * scale
-set cr2n = "$&value"
-alter vr2n ac = 0
 alter vxp ac = 1
 ac lin 1 1meg 1meg
 let value = imag(i(vvss)) * scale
@@ -82,30 +58,22 @@ let value = imag(i(vvss)) * scale
 set yn_vss = "$&value"
 
 * gather the measured and drawn values in one plot
-let measured = vector(11)
-let drawn = vector(11)
-let measured[0] = $cr1p
-let measured[1] = $cr1n
-let measured[2] = $crfp
-let measured[3] = $crfn
-let measured[4] = $cr2p
-let measured[5] = $cr2n
-let measured[6] = $c1p
-let measured[7] = $c1n
-let measured[8] = $c2p
-let measured[9] = $c2n
-let measured[10] = $c3
-let drawn[0] = design_cr1
-let drawn[1] = design_cr1
-let drawn[2] = design_crf
-let drawn[3] = design_crf
-let drawn[4] = design_cr2
-let drawn[5] = design_cr2
-let drawn[6] = design_c1
-let drawn[7] = design_c1
-let drawn[8] = design_c2
-let drawn[9] = design_c2
-let drawn[10] = design_c3
+let measured = vector(7)
+let drawn = vector(7)
+let measured[0] = $crfp
+let measured[1] = $crfn
+let measured[2] = $c1p
+let measured[3] = $c1n
+let measured[4] = $c2p
+let measured[5] = $c2n
+let measured[6] = $c3
+let drawn[0] = design_crf
+let drawn[1] = design_crf
+let drawn[2] = design_c1
+let drawn[3] = design_c1
+let drawn[4] = design_c2
+let drawn[5] = design_c2
+let drawn[6] = design_c3
 
 * take out the common scale, then the largest ratio error
 let common = mean(measured) / mean(drawn)
@@ -113,21 +81,15 @@ let error = 100 * abs(measured / (common * drawn) - 1)
 let ratio_error = vecmax(error)
 
 * largest difference between the halves
-let halves = vector(5)
-let halves[0] = abs($cr1p / $cr1n - 1)
-let halves[1] = abs($crfp / $crfn - 1)
-let halves[2] = abs($cr2p / $cr2n - 1)
-let halves[3] = abs($c1p / $c1n - 1)
-let halves[4] = abs($c2p / $c2n - 1)
+let halves = vector(3)
+let halves[0] = abs($crfp / $crfn - 1)
+let halves[1] = abs($c1p / $c1n - 1)
+let halves[2] = abs($c2p / $c2n - 1)
 let mismatch = 100 * vecmax(halves)
 let y_mismatch = 100 * abs($yp_vss / $yn_vss - 1)
 
-echo "cr1p_ff = $cr1p"
-echo "cr1n_ff = $cr1n"
 echo "crfp_ff = $crfp"
 echo "crfn_ff = $crfn"
-echo "cr2p_ff = $cr2p"
-echo "cr2n_ff = $cr2n"
 echo "c1p_ff = $c1p"
 echo "c1n_ff = $c1n"
 echo "c2p_ff = $c2p"

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "scripts"))
+# last, because scripts/ has a trim_map of its own beside the model's
+sys.path.append(str(ROOT / "scripts"))
 
 import merge_fingers
 

@@ -20,17 +20,25 @@ XS4P RFP XP P2 P2B VDD VSS sw_feedback
 XS3N OUTN RFN P1 P1B VDD VSS sw_feedback
 XS4N RFN XN P2 P2B VDD VSS sw_feedback
 
-* Y branch CR2, on Y in phase 1 and on VCMI in phase 2
-XS5P YP R2P P1 P1B VDD VSS sw_y
+* Y branch CR2, on Y in phase 1 and on VCMI in phase 2. Both switches meet
+* the plate at their port A, so that their clock coupling onto it cancels
+* between the phases.
+XS5P R2P YP P1 P1B VDD VSS sw_y
 XS6P R2P VCMI P2 P2B VDD VSS sw_y
-XS5N YN R2N P1 P1B VDD VSS sw_y
+XS5N R2N YN P1 P1B VDD VSS sw_y
 XS6N R2N VCMI P2 P2B VDD VSS sw_y
 
-* capacitor arrays: CR1, CRf and CR2 on their plates, C1 from X to VSS, C2
-* from X to Y and C3 between YP and YN
+* CR1 and CR2 beside their switches, so that their plates' wiring stays short
+XCR1P R1P VSS plate_r1
+XCR1N R1N VSS plate_r1
+XCR2P R2P VSS plate_r2
+XCR2N R2N VSS plate_r2
+
+* capacitor arrays: CRf on its plates, C1 from X to VSS, C2 from X to Y and
+* C3 between YP and YN
 * C1 goes to VSS on each side rather than between the halves, because X
 * floats in phase 1 and would otherwise carry a common-mode ripple of
 * 170 mV that takes Y far below the amplifier's input window every phase 2.
-XARRAYS R1P R1N RFP RFN R2P R2N XP XN YP YN VSS arrays
+XARRAYS RFP RFN XP XN YP YN VSS arrays
 
 .ends biquad

@@ -51,10 +51,10 @@ CUT = 0.42
 # in the middle of C2, so that its lines to the buses stay short.
 STACK_PATTERN = "PNNPPNNPPNNP"
 CR_ROWS = 7
-BASES = ["Y", "X", "R1", "RF", "R2"]
+BASES = ["Y", "X", "RF"]
 # Buses from the bottom up, the two halves of X and of Y far apart
-BUSES = ["YP", "XP", "R1P", "RFP", "R2P", "R2N", "RFN", "R1N", "XN", "YN"]
-INSTANCE = re.compile(r"X(CR1|CRF|CR2|C1|C2|C3)([PNAB])(\d+)")
+BUSES = ["YP", "XP", "RFP", "RFN", "XN", "YN"]
+INSTANCE = re.compile(r"X(CRF|C1|C2|C3)([PNAB])(\d+)")
 
 
 def fail(message):
@@ -178,12 +178,11 @@ def stack_blocks(units, unit, bottom):
 
 
 def switched_blocks(units, unit, bottom, stack_left):
-    """CR1, CRf and CR2 of each half, filled column by column from the stack outwards,
-    the negative half mirrored. CR2 and CR1 come first, at the bottom, so that their
-    lines to the buses stay short."""
+    """CRf of each half, filled column by column from the stack outwards, the
+    negative half mirrored"""
     blocks = []
     for half, sign in (("P", -1), ("N", 1)):
-        queue = members(units, "CR2", half) + members(units, "CR1", half) + members(units, "CRF", half)
+        queue = members(units, "CRF", half)
         count = -(-len(queue) // CR_ROWS)
         xs, sides = columns(count, unit, ROW_GAP, -1)
         xs = [snap(stack_left - BLOCK_GAP - (xs[-1] + unit) + x) for x in xs]
@@ -412,8 +411,7 @@ def main():
     edge_y = 0.0
     spots = {}
     cr = blocks[0]
-    for k, net in enumerate(["RFP", "R1P", "R2P"]):
-        spots[net] = cr.xs[1 + k] + unit / 2
+    spots["RFP"] = cr.xs[1] + unit / 2
     for k, net in enumerate(["XP", "YP"]):
         spots[net] = stack[0].xs[len(STACK_PATTERN) // 2 - k] + unit / 2
     for net in list(spots):

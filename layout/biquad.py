@@ -13,12 +13,16 @@ LEAVES = "build/layout"
 GRID = 0.005
 
 LAYERS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-          "Via3": (49, 0), "Metal4": (50, 0)}
-LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
+LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 
 # Switches of each half from the outer edge towards the axis, so that each
 # shares a plate with its neighbour
 ROW = ["XS1", "XS2", "XS4", "XS3", "XS5", "XS6"]
+# Switches drawn mirrored within their half, so that the two switches of the
+# CR2 plate face it from the same port, A, and their clock strips couple
+# onto it alike in both phases
+FLIPPED = {"XS5"}
 PHASES = ["P1", "P1B", "P2", "P2B"]
 
 CELL_GAP = 2.0
@@ -198,6 +202,7 @@ def main():
     if len(cores) != 1 or len(clocks) != 1 or len(arrays) != 1:
         fail("the filter needs one core, one clock generator and one arrays cell")
     switches = {name: by_name[name] for name, _, cell in instances if cell.startswith("sw_")}
+    plate_cells = [name for name, _, cell in instances if cell.startswith("plate_")]
     expected = {f"{name}{side}" for name in ROW for side in "PN"}
     if set(switches) != expected:
         fail(f"the switch row places {', '.join(sorted(expected))}, the schematic has {', '.join(sorted(switches))}")
@@ -235,6 +240,7 @@ def main():
         for name in reversed(ROW):
             for side, mirrored in (("P", False), ("N", True)):
                 leaf = leaves[switches[f"{name}{side}"][1]]
+                mirrored = mirrored != (name in FLIPPED)
                 if side == "P":
                     left = snap(left - leaf.width)
                     row[f"{name}P"] = Placed(leaf, left, row_y, mirrored)
@@ -280,6 +286,8 @@ def main():
 
     # connections: (net, x, end y, layer, from below or above)
     pins = []
+    plate_nets = {nets_of(name)["PLATE"]: name for name in plate_cells}
+    plate_pins = {net: [] for net in plate_nets}
     clock_nets = nets_of(clocks[0])
     for port in PHASES:
         x, y, _ = placed[clocks[0]].strip(port, "Metal2", "top")
@@ -306,7 +314,45 @@ def main():
             via(top, "Via2", x, y - 0.2)
             rect(top, "Metal3", x - 0.25, y - 0.45, x + 0.25, y + 0.05)
             via(top, "Via3", x, y - 0.2)
-            pins.append((nets[port], x, y - 0.15, "Metal4", "below"))
+            if nets[port] in plate_nets:
+                plate_pins[nets[port]].append((x, y - 0.15))
+            else:
+                pins.append((nets[port], x, y - 0.15, "Metal4", "below"))
+
+    # CR1 and CR2 over their two switches: a Metal4 strap joins the two plate
+    # pins, the cell's plate pad stands on the strap above the outer pin, and
+    # its VSS pad rises to the first VSS shield of the phase lines
+    plate_columns, straps = [], []
+    for net, name in plate_nets.items():
+        found = plate_pins[net]
+        if len(found) != 2 or found[0][1] != found[1][1]:
+            fail(f"{name} needs the plate pins of two switches at one height on {net}, found {len(found)}")
+        (x1, y), (x2, _) = sorted(found)
+        mirrored = x1 > axis
+        outer = x2 if mirrored else x1
+        leaf = leaves[by_name[name][1]]
+        px, py, _ = Placed(leaf, 0.0, 0.0, mirrored).strip("PLATE", "Metal4", "bottom")
+        placed[name] = cell = Placed(leaf, snap(outer - px), snap(y - 0.3 - py), mirrored)
+        rect(top, "Metal4", x1 - WIDTH / 2, y - 0.3, x2 + WIDTH / 2, y + 0.1)
+        straps.append((net, x1, x2, y - 0.3, y + 0.1))
+        pad_high = max(box[4] for box in cell.box("PLATE"))
+        plate_columns.append((net, outer, y - 0.3, pad_high))
+        # the VSS drop: the free place on the cell's VSS strip nearest its outer end
+        _, sx0, sy0, sx1, sy1 = cell.box("VSS")[0]
+        vy = snap((sy0 + sy1) / 2)
+        taken = [x for other, x, *_ in pins if other != "VSS"] + [x for _, x in core_columns]
+        spots = [snap(sx0 + 0.4 + 0.05 * k) for k in range(int((sx1 - sx0 - 0.8) / 0.05) + 1)]
+        free = [x for x in spots if all(abs(x - other) >= WIDTH + 0.35 for other in taken)
+                and not x1 - 0.75 < x < x2 + 0.75]
+        if not free:
+            fail(f"no place on the VSS strip of {name} is free of the switch columns")
+        vx = max(free) if mirrored else min(free)
+        via(top, "Via4", vx, vy)
+        rect(top, "Metal4", vx - WIDTH / 2, vy - 0.25, vx + WIDTH / 2, band_y + VIA + 0.05)
+        via(top, "Via3", vx, band_y)
+        plate_columns.append(("VSS", vx, vy - 0.25, band_y + VIA + 0.05))
+        if cell.top >= band_y - WIDTH:
+            fail(f"{name} reaches the phase lines")
 
     # core ports that the channel takes, Metal4 trunks carried up through the row
     for port in CORE_UP:
@@ -370,7 +416,12 @@ def main():
         rect(top, "Metal4", x - WIDTH / 2, ty - VIA - 0.05, x + WIDTH / 2, y + 0.5)
         via(top, "Via3", x, ty)
         columns.append((net, x, ty, y + 0.5))
+    columns += plate_columns
     check_columns(columns)
+    for net, x1, x2, low, high in straps:
+        for other, x, low2, high2 in columns:
+            if other != net and x1 - WIDTH - 0.3 < x < x2 + WIDTH + 0.3 and low < high2 + 0.3 and low2 < high + 0.3:
+                fail(f"the Metal4 strap of {net} meets the column of {other} at x = {x:.2f}")
 
     # supplies: straps above the core, and verticals at both ends of the row
     rails = {}

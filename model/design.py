@@ -18,7 +18,7 @@ from gain_codes import GAIN_BY_CODE
 # phase 1 differs from the static gain of the linearity bench by the factor
 # fitted to a whole-filter run.
 DEFAULT_CODE = 4
-GAIN_FACTOR = 0.99173
+GAIN_FACTOR = 0.98736
 GAIN_DEFAULT = GAIN_BY_CODE[DEFAULT_CODE] * GAIN_FACTOR
 
 # Parasitics absorbed into the branches (half circuit, F). The CRf and CR2
@@ -32,11 +32,11 @@ GAIN_DEFAULT = GAIN_BY_CODE[DEFAULT_CODE] * GAIN_FACTOR
 # pair's share of the input comes from the operating point of the first
 # amplifier.
 PARASITICS = dict(
-    plate_r1=24.6e-15,
-    plate_rf=113.9e-15,
-    plate_r2=24.6e-15,
-    node_x=281.4e-15,
-    node_y=167.6e-15,
+    plate_r1=14.0e-15,
+    plate_rf=97.1e-15,
+    plate_r2=7.5e-15,
+    node_x=236.4e-15,
+    node_y=106.0e-15,
     c_y_out=101e-15,
     c_y_src=38.4e-15,
     source_gain=0.7,
@@ -44,8 +44,8 @@ PARASITICS = dict(
 
 # Wiring in parallel with the floating capacitors, which the drawn arrays of
 # C2 and C3 give up: X to Y in each half, and YP to YN (as a half-circuit C3)
-WIRING_XY = 102.0e-15
-WIRING_YY = 41.1e-15
+WIRING_XY = 92.6e-15
+WIRING_YY = 30.0e-15
 
 # Fixed capacitors, the others are solved
 C2 = 2.0e-12

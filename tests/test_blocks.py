@@ -64,3 +64,15 @@ def test_netlist_without_the_filter_fails(tmp_path):
     other.write_text(CASE.read_text().split(".subckt biquad")[0])
     with pytest.raises(blocks.BlockError, match="no biquad subcircuit"):
         blocks.biquad_elements(other, SCHEMATIC)
+
+
+def test_benches_import_the_models_trim_map():
+    # scripts/ holds the map's generator under the same name, and the block
+    # script must not put it ahead of the model's map for the benches
+    import subprocess
+    for bench in ("trim", "model", "agreement", "margin"):
+        result = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, 'benches'); import {bench}, trim_map; "
+                                 "print(trim_map.__file__); trim_map.code_for"],
+                                cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, f"{bench}: {result.stderr}"
+        assert result.stdout.strip().endswith("model/trim_map.py"), result.stdout

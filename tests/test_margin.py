@@ -35,9 +35,9 @@ def test_margins_of_a_known_spread():
     figures = margin.margins(spread(first), default_code=4)
     assert figures["gain_star"] == pytest.approx(star, rel=1e-5)
     assert figures["trim_margin_down_pct"] == pytest.approx(100 * (star / first - 1), abs=1e-3)
-    assert figures["trim_margin_down_pct"] == pytest.approx(3.344, abs=0.01)
+    assert figures["trim_margin_down_pct"] == pytest.approx(2.889, abs=0.01)
     assert figures["trim_margin_up_pct"] == pytest.approx(100 * (1 - star / last), abs=1e-3)
-    assert figures["trim_margin_up_pct"] == pytest.approx(4.105, abs=0.01)
+    assert figures["trim_margin_up_pct"] == pytest.approx(4.528, abs=0.01)
     assert figures["gain_default"] == pytest.approx(1.25 * 1.005 ** 4, rel=1e-12)
     assert figures["gain_code0"] == first and figures["gain_code15"] == pytest.approx(last, rel=1e-12)
 

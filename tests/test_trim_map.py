@@ -30,21 +30,12 @@ def load_generator():
 CORNER_NAMES = load_generator().corner_names()
 
 
-# The model of the drawn filter puts the typical part at 412.6 kHz at the
-# default code, 14.3 % narrower than the transistors (agreement bench at tt),
-# so the map gives it code 1 and a part above typical runs out of downward reach.
-MODEL_OFFSET = pytest.mark.xfail(
-    strict=True, reason="listed miss: the model of the drawn filter puts the typical part at code 1, "
-    "so the map has no downward reach left for a part above typical")
-
-
 def bandwidth_at(code, ratio, corner=TYPICAL):
     """Model bandwidth at a corner (typical unless named) with every G scaled by ratio"""
     d = model.design(corner, code)
     return hz.figures(replace(d, gain=d.gain * ratio)).bw
 
 
-@MODEL_OFFSET
 def test_typical_bandwidth_keeps_the_default_code():
     measured = bandwidth_at(trim.DEFAULT_CODE, 1.0)
     print(f"the typical part, {measured / 1e3:.1f} kHz at code {trim.DEFAULT_CODE}, keeps its code")
@@ -70,7 +61,7 @@ BEYOND_REACH = pytest.mark.xfail(
 
 
 @pytest.mark.parametrize("ratio", [0.95, 0.96, 0.975, 0.99, 1.0, 1.01,
-                                   pytest.param(1.02, marks=MODEL_OFFSET),
+                                   1.02,
                                    pytest.param(1.04, marks=BEYOND_REACH)])
 def test_residual_inside_the_window(ratio):
     print(f"G at {ratio:.3f} of typical, typical steps")
@@ -81,14 +72,9 @@ def test_residual_inside_the_window(ratio):
     assert abs(after / 500e3 - 1) < 0.06
 
 
-OUT_OF_REACH = {(1.0125, "slow"), (1.025, "tt"), (1.025, "slow"), (1.025, "fast")}
-
-
 @pytest.mark.parametrize("name", CORNER_NAMES)
 @pytest.mark.parametrize("ratio", [0.975, 0.9875, 1.0, 1.0125, 1.025])
-def test_residual_inside_the_window_at_every_corner(name, ratio, request):
-    if (ratio, name) in OUT_OF_REACH:
-        request.applymarker(MODEL_OFFSET)
+def test_residual_inside_the_window_at_every_corner(name, ratio):
     corner = model.load_corner(ROOT / "model" / f"corner_{name}.json")
     print(f"G at {ratio:.4f} of the {name} corner's (about three sigma of G's mismatch at the ends), "
           "that corner's steps")
