@@ -16,11 +16,14 @@ rclk clk_src clk 50
 
 xdut vdd 0 clk p1 p1b p2 p2b clkgen
 
-* phase line wiring from the extraction of the drawn filter, gates excluded
-cw1 p1 0 49f
-cw1b p1b 0 80f
-cw2 p2 0 53f
-cw2b p2b 0 92f
+* Phase line wiring outside the clock generator, gates excluded: each phase net's
+* wiring in the merged extraction of the drawn filter (P1 67.9, P1B 65.2, P2 71.9 and
+* P2B 74.7 fF) less the clock generator's own wiring on it in the cell's extraction
+* (30.1, 21.9, 27.5 and 23.2 fF), which the clock generator's netlist already holds
+cw1 p1 0 37.8f
+cw1b p1b 0 43.3f
+cw2 p2 0 44.4f
+cw2b p2b 0 51.5f
 
 * node biases for the switch terminals
 vbin bias_in 0 {vcm}

@@ -57,12 +57,14 @@ XP1BP P1B M1 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
 * phase 2 feedback into NAND1
 * One small inverter from the P2 line, which switches a few ps after P2B.
 * It is kept small, because its delay into the NAND is part of the gap:
-* 0.7u/1.4u centres the gap between 159 ps at fast and 371 ps at slow on the
-* drawn phase lines, where 1u/2u gave 145 ps at fast.
-XD2N FB2 P2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-+ as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XD2P FB2 P2 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
-+ as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* 0.8u/1.6u puts the gap between 153 ps at fast and 355 ps at slow on the
+* merged netlist of the drawn filter and between 168 ps and 390 ps on Magic's
+* flat one, whose multi-finger drivers are slower; 0.7u/1.4u gave 408 ps at
+* slow on the flat netlist, and 1u/2u 145 ps at fast on the merged one.
+XD2N FB2 P2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
++ as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XD2P FB2 P2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
++ as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * clock input buffer
 XBUF1N CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -76,10 +78,10 @@ XBUF2P CLKD CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * phase 1 feedback into NAND2, as phase 2
-XD1N FB1 P1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-+ as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XD1P FB1 P1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
-+ as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XD1N FB1 P1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
++ as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XD1P FB1 P1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
++ as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * phase 2 drivers, mirrored from phase 1
 XP2BN P2B M2 VSS VSS sg13_lv_nmos w=19.98u l=0.13u ng=6

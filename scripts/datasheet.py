@@ -31,7 +31,7 @@ FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
 TRIM_FIGURES = ("bw_untrimmed_khz", "code", "f0_khz", "bw_khz", "peak_gain_db")
-MODEL_BENCHES = {"model": "model", "agreement": "model against the extracted core"}
+MODEL_BENCHES = {"model": "model", "agreement": "model against the extracted filter"}
 FREQUENCIES = np.geomspace(100e3, 10e6, 400)
 PLOTS = {"response": "datasheet_response.png", "gain": "datasheet_gain.png", "mismatch": "datasheet_mismatch.png"}
 DPI = 100
@@ -803,8 +803,8 @@ def markdown(inputs):
     out += ["", "## Layout", "",
             f"The whole filter is drawn as one cell and measures {filter_width:.1f} um by {filter_height:.1f} um, "
             f"{filter_width * filter_height:,.0f} um2 ({filter_source}). The core is placed at the bottom, the "
-            "switch row and the clock generator above it with the phase lines between VSS shields, and the "
-            "capacitor arrays on top.", "",
+            "switch row and the clock generator above it with the phase lines between VSS shields, CR1 and CR2 "
+            "over their own switches, and the arrays of CRf, C1, C2 and C3 on top.", "",
             f"![Filter layout]({inputs['filter_picture']})", "",
             f"The amplifier core (amplifier, trim devices and bias) measures {width:.1f} um by "
             f"{height:.1f} um, {width * height:,.0f} um2 ({area_source}).", "",

@@ -247,7 +247,7 @@ def test_open_row_shows_open(case, drawn):
     assert code == 0
     row = table_row(text, "Model bandwidth against the transistor impulse response, default trim code")
     assert row[3:10] == ["not measured", "not judged", "not judged", "not judged", "not judged",
-                         "model against the extracted core", "open"]
+                         "model against the extracted filter", "open"]
     assert "the agreement bench is not built yet, so the row has no bench (case reason 7.7 %)." in text
 
 
