@@ -337,6 +337,10 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - The filter's own netlist merges parallel fingers and parallel
        capacitor units (``scripts/merge_fingers.py``). The trim, model, margin
        and agreement benches list the filter in ``cell`` and include none of
-       its schematic files.
+       its schematic files. The merge is not exact in the kit's PSP model: a
+       merged multi-finger device shows less drain capacitance than its
+       fingers, so the merged netlist is a few per cent optimistic in delay
+       where such devices load a node (open).
      - The run times in the design notes (whole filter drawn, run time) and
-       the CI time in the README.
+       the CI time in the README; design notes, merged fingers;
+       ``signoff/pending`` (merged_finger_capacitance).

@@ -22,30 +22,31 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-Every block is drawn, each by a script of its own under `layout/`: the amplifier core (amplifier, trim devices and bias), six flat switch cells, the clock generator and the capacitor arrays, which `layout/biquad.py` assembles into the filter, one cell of 209 x 309 um. Each cell is checked by KLayout's DRC and Magic and netgen's LVS in `signoff/filter.toml` (the core also in `signoff/core.toml`), and the filter is extracted with Magic as one cell. The filter benches simulate that extraction, with its parallel fingers and capacitor units merged back into devices by `scripts/merge_fingers.py`, and the amplifier benches the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
+Every block is drawn, each by a script of its own under `layout/`: the amplifier core (amplifier, trim devices and bias), six flat switch cells, the clock generator and the capacitor arrays and the CR1 and CR2 cells that sit over their switches, which `layout/biquad.py` assembles into the filter, one cell of 205 x 314 um. Each cell is checked by KLayout's DRC and Magic and netgen's LVS in `signoff/filter.toml` (the core also in `signoff/core.toml`), and the filter is extracted with Magic as one cell. The filter benches simulate that extraction, with its parallel fingers and capacitor units merged back into devices by `scripts/merge_fingers.py`, and the amplifier benches the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_low | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency after trim | 980 to 1020 kHz | 1022.0 | 997.4 | 1052.4 | 996.9 | 1050.1 | extracted filter | V |
-| -3 dB bandwidth after trim | 470 to 530 kHz | 509.0 | 502.6 | 507.0 | 505.3 | 498.0 | extracted filter | V |
-| -3 dB bandwidth at code 4 (reported) | none | 481.6 | 478.6 | 535.4 | 548.0 | 614.0 | extracted filter | V |
-| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 495.7 to 530.2 | | | | | extracted filter | V |
-| Peak gain after trim | -1 to 1 dB | -0.30 | -0.41 | -0.02 | -0.49 | 0.03 | extracted filter | V |
-| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | 0.16 |  |  |  |  | extracted filter | V |
-| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.050 | 0.027 | 0.053 | 0.085 | 0.038 | extracted filter | V |
-| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 | extracted core | V |
-| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.433 |  |  |  |  | extracted filter | V |
-| Slowest phase edge on the filter's phase nets | at most 100 ps | 44.0 | 60.4 | 35.0 | 65.3 | 46.1 | extracted filter | V |
-| Non-overlap gap, smaller and larger | 150 to 400 ps | 229 to 231 | 367 to 371 | 159 to 160 | 366 to 370 | 226 to 227 | extracted filter | V |
-| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 14.3 |  |  |  |  | model against the extracted filter | V |
-| Downward trim margin, nominal | at least 0 % | 0.60 | 0.21 | 1.69 | 1.85 | 3.83 | model from block simulations of the extracted filter | V |
-| Upward trim margin, nominal | at least 0 % | 7.94 | 7.82 | 7.26 | 5.21 | 3.92 | model from block simulations of the extracted filter | V |
-| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -78.4 | -98.1 | -79.5 | -75.4 | -113.9 | model | V |
-| In-band output noise (stretch, estimate) | at most 400 uVrms | 360 | 316 | 393 | 380 | 399 | model | V |
-| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -2.54 (open) | | -1.22 (open) | -0.92 (open) | | model from block simulations of the extracted filter | V |
-| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 4.83 | | 4.60 | 2.44 | | model from block simulations of the extracted filter | V |
+| Centre frequency after trim | 980 to 1020 kHz | 994.9 | 992.0 | 998.6 | 991.7 | 998.2 | extracted filter | X |
+| -3 dB bandwidth after trim | 470 to 530 kHz | 504.0 | 499.2 | 493.5 | 519.7 | 503.9 | extracted filter | X |
+| -3 dB bandwidth at code 4 (reported) | none | 504.0 | 523.6 | 520.5 | 607.8 | 616.1 | extracted filter | X |
+| Code from the map | none | 4 | 5 | 5 | 8 | 9 | extracted filter | X |
+| -3 dB bandwidth after trim, 8 mismatch samples | 470 to 530 kHz | 492.2 to 513.4 | | | | | extracted filter | X |
+| Peak gain after trim | -1 to 1 dB | -0.16 | -0.05 | 0.14 | -0.54 | -0.16 | extracted filter | X |
+| Pilot gain at 1 MHz, code 4 | -1 to 1 dB | -0.17 |  |  |  |  | extracted filter | X |
+| Amplifier settling error, worst of codes 1, 3, 4, 7 and 15 | at most 0.1 % | 0.028 | 0.044 | 0.032 | 0.093 | 0.024 | extracted filter | X |
+| Amplifier gain deviation over +-200 mV | at most 2 % | 0.96 | 1.45 | 0.89 | 2.00 (open) | 0.42 | extracted core | X |
+| Supply power of the whole filter at 1.2 V | at most 1.5 mW | 1.429 |  |  |  |  | extracted filter | X |
+| Slowest phase edge on the filter's phase nets | at most 100 ps | 44.0 | 60.3 | 35.0 | 65.2 | 46.0 | extracted filter | X |
+| Non-overlap gap, smaller and larger | 150 to 400 ps | 219 to 221 | 351 to 355 | 153 to 154 | 351 to 354 | 217 to 219 | extracted filter | X |
+| Model bandwidth against the transistors, code 4 | at most 3 % (project: 1.5 %) | 0.56 |  |  |  |  | model against the extracted filter | X |
+| Downward trim margin, nominal | at least 0 % | 2.66 | 2.93 | 3.09 | 4.54 | 5.13 | model from block simulations of the extracted filter | X |
+| Upward trim margin, nominal | at least 0 % | 6.07 | 5.32 | 5.98 | 2.71 | 2.72 | model from block simulations of the extracted filter | X |
+| Third harmonic, 200 mV pp at 1 MHz (stretch) | at most -50 dBc | -79.3 | -97.4 | -80.5 | -76.6 | -111.2 | model | X |
+| In-band output noise (stretch, estimate) | at most 400 uVrms | 347 | 314 | 379 | 362 | 381 | model | X |
+| Downward trim margin, mean less three sigma of 16 samples | at least 0 % | -0.58 (open) | | 0.11 | 1.89 | | model from block simulations of the extracted filter | X |
+| Upward trim margin, mean less three sigma of 16 samples | at least 0 % | 3.00 | | 3.34 | 0.03 | | model from block simulations of the extracted filter | X |
 
-The run V is `signoff run` on `signoff/biquad.toml`, `signoff/filter.toml` and `signoff/core.toml` on commit 190d64e on 2026-12-24, the drawn filter as committed, started by hand on the project's build. The bandwidth is trimmed into its window at every corner, but the centre frequency misses at tt, fast and fast_low (1022.0, 1052.4 and 1050.1 kHz), because the plates' routing, which the design now absorbs, does not follow the MIM capacitors over the passives' corners. The model reads the drawn filter 14.3 % narrow at tt, so the map from the model puts the typical part at code 3, one mismatch sample trims to 530.2 kHz and the downward trim margin at three sigma is negative at tt, fast and slow_hot. The gain deviation at slow_hot (2.002 %) is unchanged. Every miss is on the pending list with its figure, and the design notes (whole filter drawn) compare the drawn filter with the schematic of the run U, the last sign-off before the filter was drawn. `make mismatch` and `make crossings` have not been run on the drawn filter.
+The run X is `signoff run` on `signoff/biquad.toml`, `signoff/core.toml` and `signoff/filter.toml`, one after the other, on commit 0ac83b2 on 2026-12-25, the design as committed, started by hand on the project's build; the run W on commit 5063397 had the same layout but for the clock generator's feedback inverters. Every binding row of the specification is met at the five corners with the whole filter extracted, except the gain deviation at slow_hot (2.002 %, unchanged). CR1 and CR2 now sit over their switches, so the MIM units carry most of each branch and the centre frequency moves by 0.7 % over the corners instead of 5.5 % (run V). The two switches of CR2 face its plate from the same port, so the phase lines' coupling onto the plate cancels between the phases and Y settles 10 mV below VCMI instead of 32 mV at tt, and the model reads the transistors' bandwidth within 0.56 % at tt (14.3 % in run V). The project's downward trim margin at three sigma misses at tt (-0.58 %), and the upward one at slow_hot is met with 0.03 % to spare: the four-bit trim is about 0.6 % short of the spread of G over the corners and three sigma of its mismatch each way. The filter's own configuration misses its arrays-ratio row (6.73 % at fast, limit 5 %). Every miss is on the pending list with its figure, and the design notes (whole filter drawn) compare the drawn filter with the schematic of the run U, the last sign-off before the filter was drawn. The run ended SIGNOFF FAIL for the filter's two configurations and SIGNOFF OPEN for the core, the failures being only pending rows (the upward trim margin and the two larger clock gaps) under which nothing failed any more; those rows are removed.
 
 The filter has no synthesised logic. The clock generator and the trim inverters are transistors in the filter's own netlist, so there is no OpenROAD flow and no logic fault. `signoff/pending` lists every row that is not met, with its figure and reason. [The datasheet](doc/datasheet.md) has every row at every corner, the mismatch samples, the crossings of the ranges, the trim procedure and the layout, generated by `make datasheet` from the last sign-off run and the recorded runs.
 

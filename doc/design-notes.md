@@ -225,7 +225,7 @@ The run U is the last sign-off of the schematic filter with the estimated wires 
 | Peak gain (dB) | U | 0.06 | 0.54 | 0.05 | -0.12 | 0.04 |
 | | V | -0.30 | -0.41 | -0.02 | -0.49 | 0.03 |
 
-The trim now spans the corners better than before, but the centre frequency moves by 5.5 % between the corners, against 0.3 % in the schematic. The plates' routing is now a large part of each small branch (24 of 34 fF on CR2, 25 of 59 fF on CR1), and it does not follow the MIM capacitors, which move by +-10 % between the worst-case and best-case passives. At fast and fast_low the MIM is 10 % smaller while the routing stays, so the branch ratios and f0 move up by 5 %. The fix is shorter plate routing (CR1, CRf and CR2 beside the switch row instead of in the arrays above the channel), so that the drawn units carry most of each branch again; it is not done, and the centre frequency rows at tt, fast and fast_low are listed.
+The trim now spans the corners better than before, but the centre frequency moves by 5.5 % between the corners, against 0.3 % in the schematic. The plates' routing is now a large part of each small branch (24 of 34 fF on CR2, 25 of 59 fF on CR1), and it does not follow the MIM capacitors, which move by +-10 % between the worst-case and best-case passives. At fast and fast_low the MIM is 10 % smaller while the routing stays, so the branch ratios and f0 move up by 5 %. The fix is shorter plate routing, so that the drawn units carry most of each branch again; CR1 and CR2 now sit over their switches, and run W meets the centre frequency at every corner (below, plates over their switches).
 
 Extracted wiring on each net of the filter (run V's layout, `build/pex/biquad.spice`), against the estimates of the schematic:
 
@@ -241,7 +241,58 @@ Extracted wiring on each net of the filter (run V's layout, `build/pex/biquad.sp
 
 ### Model against the drawn filter
 
-The model takes every plate and node capacitance from an AC run of the extracted filter's own switches, capacitor units and wiring (the clock held off), and the channel charges from its extracted switches, clocked by the clock generator with the filter's phase-line wiring. At tt the model reads 412.6 kHz at code 4 against 481.6 kHz from the transistors (14.3 %, agreement bench of run V), f0 997.9 against 1022.4 kHz and the peak 1.60 against 0.22 dB. Before the plates rose on Metal4 it read 494.5 kHz against 565.0 kHz (12.5 %), and before that 516 against 787 kHz, when the clock feedthrough pumped Y 70 mV below VCMI. The remaining gap has not been traced. The model's G comes from the amplifier bench with Y driven at VCMI, while the drawn filter's Y settles where its own charge balance puts it (30 mV below VCMI at tt in the first run after the Metal4 fix), so the next thing to check is G at the filter's own Y. Because the trim map comes from the model, the typical part sits at code 3 instead of 4, with less downward reach.
+The model takes every plate and node capacitance from an AC run of the extracted filter's own switches, capacitor units and wiring (the clock held off), and the channel charges from its extracted switches, clocked by the clock generator with the filter's phase-line wiring. At tt the model reads 412.6 kHz at code 4 against 481.6 kHz from the transistors (14.3 %, agreement bench of run V), f0 997.9 against 1022.4 kHz and the peak 1.60 against 0.22 dB. Before the plates rose on Metal4 it read 494.5 kHz against 565.0 kHz (12.5 %), and before that 516 against 787 kHz, when the clock feedthrough pumped Y 70 mV below VCMI. The remaining gap has not been traced. The model's G comes from the amplifier bench with Y driven at VCMI, while the drawn filter's Y settles where its own charge balance puts it (30 mV below VCMI at tt in the first run after the Metal4 fix), so the next thing to check was G at the filter's own Y. Because the trim map comes from the model, the typical part sat at code 3 instead of 4, with less downward reach. The gap was the clock's coupling onto the CR2 plate, which pumped Y below VCMI where G is lower; it is traced and removed below (plates over their switches), and run W reads 0.67 %.
+
+### Plates over their switches
+
+The run V left three misses that came from the plates' wiring, and one of them from the clock. Each is a design failure of the first drawn filter.
+
+- Centre frequency over the corners. In run V the CR2 plate carried 23 fF of wiring against a drawn remainder unit of 10.4 fF, and the CR1 plate 22 fF against 34 fF. The wiring does not follow the MIM capacitance, which is 10 % larger at the worst-case passives and 10 % smaller at the best-case ones. In the model at tt, d ln f0 / d ln C is 0.49 for the whole CR2 branch, 0.32 for CRf, -0.45 for C2 and -0.25 for C1, and the fixed parts together weigh 0.32, so the +-10 % of the MIM moved f0 by about -+3 % (973 to 1024 kHz in the model, 997 to 1052 kHz in the transistors). Of CR2's wiring, 6 fF lay inside the arrays (the buses) and the rest on the 39 um track from the switch row to the arrays and on the columns beside X, Y and the phase lines. Fix: CR1 and CR2 are no longer in the arrays. `scripts/caps.py` writes each as a cell of its own (`cells/plate_r1.spice`, `cells/plate_r2.spice`), `layout/plates.py` draws it (the MIMs in a row, the top plate brought down at the left to a Metal4 pad, the bottom plates joined with a VSS strip along their top), and `layout/biquad.py` places it over the two switches of its plate: a Metal4 strap joins their plate pins, the cell's plate pad stands on the strap above the outer pin, and a via on its VSS strip drops to the first VSS shield of the phase lines where no switch column runs. The extracted wiring is now 9.2 fF on each CR1 plate and 5.5 fF on each CR2 plate. With the design point moved to these values, the drawn CR2 is one MIM of 27.5 fF and CR1 one unit and a remainder (50.2 fF), so the MIMs carry 79 to 82 % of each branch (CRf included). The model then moves f0 by 0.6 % over the corners (983 to 989 kHz at the published codes), and the transistors after trim by 0.7 % (991.7 to 998.6 kHz, run X).
+- Clock coupling onto the CR2 plate. With the plate over its switches, its wiring to the phase lines was small, but not balanced: 0.79 fF to P1B and 0.43 fF to P1 against 0.16 fF to P2 and 0.03 fF to P2B, because S5 met the plate at its port B and S6 at its port A, and the cell's clock strips lie nearer port B. Over a period the plate takes its charge at VCMI with P2 high and gives it to Y with P1 high, so Y settles where C_plate (VY - VCMI) balances 1.2 V (C_P1 - C_P1B - C_P2 + C_P2B), about -17 mV here. A bench of the amplifier with Y driven 30 mV below VCMI read G 2.9 % lower at code 4 (1.2622 against 1.3005 at tt, model bench with the input's common mode moved), and G moves the bandwidth by 10.7 % for each per cent, so the pumped Y took the filter's bandwidth well away from the model's, whose G comes from Y at VCMI. A narrower NMOS in the CR2 switches (0.5 um against 1 um, a trial on the old layout) left Y where it was (32.6 mV against 31.6 mV below VCMI at tt), so the channel charge is not the cause. Fix: S5 is instantiated with the plate on port A and drawn mirrored, so that both CR2 switches face the plate from port A and the clock strips of one phase couple onto it as those of the other do. The plate now sees 0.18 fF from P1 and 0.17 fF from P2, 0.04 fF from P1B and 0.03 fF from P2B, and Y settles 10 mV below VCMI at tt (8 to 13 mV over the corners, end states of the untrimmed runs of `make start-state` on commit 0ac83b2, which `benches/start_state.json` holds).
+- A bench's import path. `benches/blocks.py` had put `scripts/` first on Python's path to reuse the number reader of `scripts/merge_fingers.py`, and `scripts/` holds the map's generator under the same name as the model's map, `trim_map`. The trim bench then imported the generator and stopped with no `code_for`. The block script now appends `scripts/` last, and `tests/test_blocks.py` imports each command bench in a fresh interpreter and checks that `trim_map` is the model's.
+
+The design point took the plate and node values of the model bench's capacitance run on the new layout (CR1 plate 12.6 fF, CRf 97.1 fF, CR2 7.5 fF, X 236.4 fF, X to Y 92.6 fF, YP to YN 30.0 fF as a half-circuit C3). The first filter drawn on them read f0 1023.5 kHz, 445.8 kHz and 1.47 dB at code 4 at tt (trim bench), and the gain factor, the capacitance on Y and the CR1 plate fitted to that response (`design.fit`, by hand: 0.98736, 106.0 fF and 14.0 fF) put the next one at 995.8 kHz, 504.3 kHz and -0.17 dB. The unit search now gives a remainder to any capacitor that the unit tried needs one for, since a CRf of 13 whole units at 4.55 um was 4.2 % short; it searches 0.2 um either way of the nominal side, on a grid of 10 nm so that half a side lies on the layout grid (a unit of 4.775 um put vias off the grid, and one of 5.06 um broke TopMetal1 spacing in the arrays).
+
+### Merged fingers
+
+The phase_lines bench reads a larger gap of 408.0 ps at slow on Magic's flat netlist of the filter (filter configuration), against 371.2 ps on the merged netlist that the filter's own benches simulate (run W). The merge keeps the sum of widths, junction areas and perimeters and gives the device ng fingers. In the kit's PSP model that is not the same device: the clock generator's 10 um NMOS on P1 (four fingers) shows 5.00 fF at its drain merged against 6.50 fF as four fingers (AC at 0.54 V, gate off, slow), and the inverter on P1 with its 20 um PMOS falls in 45.1 ps merged against 46.8 ps as fingers, and rises in 46.6 ps against 48.2 ps, into 100 fF (a deck of the two alone, 2026-12-25). Giving the merged device ng=1 instead makes the rise 60.8 ps, further off. The merged netlist is therefore optimistic for every node that a multi-finger device loads, by a few per cent of delay here; the cause inside the model has not been found, and the pending row merged_finger_capacitance names it.
+
+### Clock gap on the drawn lines
+
+Two rows of the filter's own configuration read the larger gap above 400 ps at slow: 416.7 ps on the lone clock generator (clock_cell bench) and 408.0 ps on Magic's flat netlist of the filter (phase_lines bench), while the merged netlist gave 371.2 ps. The lone bench loaded each phase with wiring typed in from an early extraction (49, 80, 53 and 92 fF), more than the whole phase nets of the present filter (67.9, 65.2, 71.9 and 74.7 fF), which also hold the clock generator's own wiring (30.1, 21.9, 27.5 and 23.2 fF in the cell's extraction) that the lone cell already carries. The bench now loads the difference (37.8, 43.3, 44.4 and 51.5 fF), which took its larger gap only to 412.4 ps: the gap is set by the delays inside the clock generator. Over the corners the larger gap is 2.33 times the smaller one on every netlist, against the 2.67 of the window (150 to 400 ps), and on the flat netlist the gaps sat high (175 to 408 ps). Feedback inverters of 0.8/1.6 um, in place of 0.7/1.4 um, shorten the feedback and give 153.1 to 354.6 ps on the merged netlist, 167.9 to 390.0 ps on the flat one and 170.1 to 394.3 ps on the lone cell (slow and fast, `signoff sim` of the clock, phase_lines and clock_cell benches, 2026-12-25). The sign-off run X gives the same figures at the five corners, with the edges at most 65.2 ps merged and 77.2 ps on the flat netlist (slow_hot). The merged netlist's smaller gap is now 2 % above its limit, and the flat netlist's larger gap 2.5 % below its own; the difference between the two is that of the merged fingers above.
+
+### Span of the trim on the drawn filter
+
+At three sigma the downward trim margin misses at tt (-0.58 %: mean 2.55 %, sigma 1.04 % over 16 samples, run X), and the upward one at slow_hot is met with 0.03 % (mean 2.76 %, sigma 0.91 %); in run W, before the clock generator's feedback was widened, they read -0.70 % and -0.21 %. In run V the upward margin at slow_hot read 2.44 %, but then the pumped Y had narrowed the spread of the bandwidth over the corners (481.6 kHz at tt against 548.0 kHz at slow_hot at code 4, now 504.0 against 607.8 kHz), so slow_hot now needs code 8 instead of 6. The trim spans 9.3 % of G at tt and 7.5 % at slow_hot, in steps of 0.48 to 0.76 % at tt. What the corners and the mismatch ask is about 3.3 % below the typical part, the 3 % by which G at slow_hot lies under G at tt, and 2.9 % above slow_hot, which at each corner's own steps is about 0.6 % more span than there is (0.9 % in run W). Moving the design point by a code moves the miss from one row to the other. Steps made uniform at the largest step there is now (0.76 % at tt, which keeps the bandwidth's residual after trim inside its window) would give 11.3 % of span, and with the design point at code 5 the estimate from these figures leaves 0.5 % downward at tt and 0.1 % upward at slow_hot. That needs new trim weights in the core and a new design point, and was not tried here; a fifth trim bit or a smaller mismatch of G would give room.
+
+### Drawn in run X
+
+| Figure | Run | tt | slow | fast | slow_hot | fast_low |
+|---|---|---|---|---|---|---|
+| Bandwidth at code 4 (kHz) | V | 481.6 | 478.6 | 535.4 | 548.0 | 614.0 |
+| | X | 504.0 | 523.6 | 520.5 | 607.8 | 616.1 |
+| Code | V | 3 | 3 | 5 | 6 | 9 |
+| | X | 4 | 5 | 5 | 8 | 9 |
+| Bandwidth after trim (kHz) | V | 509.0 | 502.6 | 507.0 | 505.3 | 498.0 |
+| | X | 504.0 | 499.2 | 493.5 | 519.7 | 503.9 |
+| Centre frequency (kHz) | V | 1022.0 | 997.4 | 1052.4 | 996.9 | 1050.1 |
+| | X | 994.9 | 992.0 | 998.6 | 991.7 | 998.2 |
+| Peak gain (dB) | V | -0.30 | -0.41 | -0.02 | -0.49 | 0.03 |
+| | X | -0.16 | -0.05 | 0.14 | -0.54 | -0.16 |
+
+The run X is `signoff run` on the three configurations on commit 0ac83b2 on 2026-12-25 (the run W, on commit 5063397 before the clock generator's feedback was widened, gave the same figures within 0.2 kHz and 0.01 dB). At tt the model reads 501.2 kHz at code 4 against 504.0 kHz from the transistors (0.56 %, agreement bench), and at the other corners the model bench's untrimmed bandwidth lies within 1.3 % of the trim bench's (522.5, 513.9, 600.7 and 617.3 kHz against 523.6, 520.5, 607.8 and 616.1 kHz). The model's f0 is about 1 % lower than the transistors' (986.5 against 994.9 kHz at tt): the model leaves out the share of Y's capacitance that the pair's source bootstraps (`c_y_src`), which the design point carries (38.4 fF at a source gain of 0.7). Added to the model on the first layout of these plates, it took the model's f0 at tt from 1013.0 to 1023.0 kHz, against the transistors' 1023.5 kHz, and its bandwidth from 446.6 to 407.6 kHz (9 % narrower), about what the 10 mV of Y below VCMI gives back through G. Neither is in the model yet; no row judges the model's f0. The supply power at tt is 1.429 mW (limit 1.5 mW), and the settling error at slow_hot 0.093 % (limit 0.1 %).
+
+Extracted wiring on each net of the filter (run X's layout), against run V's:
+
+| Net | Run V (fF) | Run X (fF) |
+|---|---|---|
+| XP, XN | 293 | 316, 318 (101 and 96 to Y beside C2, 16 between the halves) |
+| YP, YN | 197, 186 | 208, 202 (20 between the halves) |
+| OUTP, OUTN | 119, 132 | 119, 131 |
+| CR1 plates | 18 | 9.2 |
+| CRf plates | 61, 59 | 63, 60 |
+| CR2 plates | 21 | 5.5 |
+| P1, P1B, P2, P2B | 68, 66, 72, 75 | 68, 65, 72, 75 |
 
 ### Run time
 
