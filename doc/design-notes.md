@@ -294,6 +294,14 @@ Extracted wiring on each net of the filter (run X's layout), against run V's:
 | CR2 plates | 21 | 5.5 |
 | P1, P1B, P2, P2B | 68, 66, 72, 75 | 68, 65, 72, 75 |
 
+### Mismatch at the corners on the drawn filter
+
+`make mismatch` on commit 712d076 (the design of run X) ran the trim bench with eight samples at slow, fast, slow_hot and fast_low (`doc/mismatch.md`, 2026-12-25). No run misses a limit: after trim the samples' centre frequency lies at 990.5 to 1000.6 kHz and their bandwidth at 484.5 to 518.8 kHz, and the peak gain of every run at -0.54 to 0.27 dB, so every sample also meets the goal of 1 dB for the peak, which three samples at slow missed on the schematic filter (1.36 dB at most). The untrimmed bandwidth spreads over 453 to 577 kHz at slow and 557 to 649 kHz at slow_hot (sigma over mean 5.8 % to 9.0 % at the four corners), and the codes reach from 2 (slow) to 11 (slow_hot and fast_low). With the eight samples at tt of run X (492.2 to 513.4 kHz after trim), the trim holds every one of the 40 samples in its window.
+
+### Crossings of the ranges on the drawn filter
+
+`make crossings` on commit 712d076 (the design of run X) ran every bench with a row at the three crossing corners, 24 runs, and every row was met (2026-12-25). The closest to their limits were the CRf switch at 693.2 Ohm at ss_bcs (project limit 700 Ohm; 759 Ohm on the schematic filter before it was drawn), the smaller clock gap at 153.1 ps at ff_wcs (at least 150 ps) and the settling error at 0.069 % at ff_cold_low (at most 0.1 %). After trim the centre frequency lay at 988.8 to 1002.5 kHz, the bandwidth at 504.7 to 516.1 kHz and the peak gain at -0.34 to -0.21 dB.
+
 ### Run time
 
-The supply-power bench (3 us of the whole filter at tt, on one thread, `signoff sim` alone on the machine except one other run) took 141 s on the schematic filter with the extracted core and 154 s on the drawn filter's merged netlist, 9 % more (2026-12-24). Magic's flat netlist would have 953 devices instead of 133. A trim run of the drawn filter against the core alone was not timed side by side.
+The supply-power bench (3 us of the whole filter at tt, on one thread, `signoff sim` alone on the machine except one other run) took 141 s on the schematic filter with the extracted core and 154 s on the drawn filter's merged netlist, 9 % more (2026-12-24). Magic's flat netlist would have 953 devices instead of 133. The trim bench at tt (one untrimmed run of code 4 from its start values with the 1.2 us lead-in, which the map keeps at code 4) took 217 s of user time (3 min 39 s of wall time) on the drawn filter's merged netlist (commit 712d076) against 189 s (3 min 10 s) on the schematic filter with the extracted core (commit 73b0d15, the last before the filter was drawn), 15 % more; the two ran side by side on one thread each, with `make mismatch` and `make crossings` sharing the machine at the lowest priority (2026-12-25).
