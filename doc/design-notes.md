@@ -306,4 +306,6 @@ Extracted wiring on each net of the filter (run X's layout), against run V's:
 
 ### Run time
 
+The whole `.ci/run` on a fresh clone of commit 01665fc, with shared/ beside it, an empty HOME and nothing else running, took 25.2 minutes of wall time (1514 s by its own clock) and 165 CPU-minutes of user time on 8 cores on 2026-12-25 (`/usr/bin/time -v`), and ended SIGNOFF OPEN for the filter, the core and the filter's own configuration; both project bars, 40 minutes and 220 CPU-minutes, are met. Start values that match the design (`make start-state`) keep every untrimmed run without mismatch on the short lead-in, which took the filter's sign-off from about 42 minutes in run V to 20 minutes in run X. On 2 cores it is estimated at about 85 minutes (165 CPU-minutes over two cores), not run.
+
 The supply-power bench (3 us of the whole filter at tt, on one thread, `signoff sim` alone on the machine except one other run) took 141 s on the schematic filter with the extracted core and 154 s on the drawn filter's merged netlist, 9 % more (2026-12-24). Magic's flat netlist would have 953 devices instead of 133. The trim bench at tt (one untrimmed run of code 4 from its start values with the 1.2 us lead-in, which the map keeps at code 4) took 217 s of user time (3 min 39 s of wall time) on the drawn filter's merged netlist (commit 712d076) against 189 s (3 min 10 s) on the schematic filter with the extracted core (commit 73b0d15, the last before the filter was drawn), 15 % more; the two ran side by side on one thread each, with `make mismatch` and `make crossings` sharing the machine at the lowest priority (2026-12-25).
