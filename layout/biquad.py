@@ -321,7 +321,7 @@ def main():
 
     # CR1 and CR2 over their two switches: a Metal4 strap joins the two plate
     # pins, the cell's plate pad stands on the strap above the outer pin, and
-    # its VSS pad rises to the first VSS shield of the phase lines
+    # a via on its VSS strip rises to the first VSS shield of the phase lines
     plate_columns, straps = [], []
     for net, name in plate_nets.items():
         found = plate_pins[net]
@@ -337,7 +337,8 @@ def main():
         straps.append((net, x1, x2, y - 0.3, y + 0.1))
         pad_high = max(box[4] for box in cell.box("PLATE"))
         plate_columns.append((net, outer, y - 0.3, pad_high))
-        # the VSS drop: the free place on the cell's VSS strip nearest its outer end
+        # the VSS via: the free place on the cell's VSS strip nearest the strap, clear of
+        # every switch column and core trunk that passes under the cell
         _, sx0, sy0, sx1, sy1 = cell.box("VSS")[0]
         vy = snap((sy0 + sy1) / 2)
         taken = [x for other, x, *_ in pins if other != "VSS"] + [x for _, x in core_columns]

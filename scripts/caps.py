@@ -162,9 +162,9 @@ def search(d, wanted, remainder_names):
             if name in remainder_names:
                 choices[name] = [int(whole)]
             elif name in COLUMN_COUNTS:
-                step = COLUMN_COUNTS[name]
-                choices[name] = sorted({max(step, step * math.floor(whole / step)),
-                                        max(step, step * math.ceil(whole / step))})
+                columns = COLUMN_COUNTS[name]
+                choices[name] = sorted({max(columns, columns * math.floor(whole / columns)),
+                                        max(columns, columns * math.ceil(whole / columns))})
             else:
                 choices[name] = sorted({max(1, math.floor(whole)), max(1, math.ceil(whole))})
         for picked in itertools.product(*choices.values()):

@@ -105,8 +105,8 @@ make check       # generated files, tests, then signoff run on every configurati
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: amp, bias, core, the six switch cells sw_*, clkgen, arrays (generated), biquad, and the per-capacitor subcircuits of the benches, caps (generated) |
-| layout/ | one layout script a block (core, switches, clkgen, arrays) and the filter's assembly, biquad, with the picture script |
+| cells/ | one SPICE subcircuit a block: amp, bias, core, the six switch cells sw_*, clkgen, arrays and plate_r1, plate_r2 (generated), biquad, and the per-capacitor subcircuits of the benches, caps (generated) |
+| layout/ | one layout script a block (core, switches, clkgen, arrays, plates for CR1 and CR2) and the filter's assembly, biquad, with the kit loader and the picture script |
 | benches/ | ngspice decks, their post scripts, the trim bench and the block simulations of the model |
 | model/ | charge-conservation H(z), the model at a corner, capacitor design point, corner files, trim map |
 | scripts/ | generators of the tables, the capacitor arrays, the G(code) table, the trim map and the datasheet, the finger merge, the crossing and mismatch runs |

@@ -251,7 +251,7 @@ The run V left three misses that came from the plates' wiring, and one of them f
 - Clock coupling onto the CR2 plate. With the plate over its switches, its wiring to the phase lines was small, but not balanced: 0.79 fF to P1B and 0.43 fF to P1 against 0.16 fF to P2 and 0.03 fF to P2B, because S5 met the plate at its port B and S6 at its port A, and the cell's clock strips lie nearer port B. Over a period the plate takes its charge at VCMI with P2 high and gives it to Y with P1 high, so Y settles where C_plate (VY - VCMI) balances 1.2 V (C_P1 - C_P1B - C_P2 + C_P2B), about -17 mV here. A bench of the amplifier with Y driven 30 mV below VCMI read G 2.9 % lower at code 4 (1.2622 against 1.3005 at tt, model bench with the input's common mode moved), and G moves the bandwidth by 10.7 % for each per cent, so the pumped Y took the filter's bandwidth well away from the model's, whose G comes from Y at VCMI. A narrower NMOS in the CR2 switches (0.5 um against 1 um, a trial on the old layout) left Y where it was (32.6 mV against 31.6 mV below VCMI at tt), so the channel charge is not the cause. Fix: S5 is instantiated with the plate on port A and drawn mirrored, so that both CR2 switches face the plate from port A and the clock strips of one phase couple onto it as those of the other do. The plate now sees 0.18 fF from P1 and 0.17 fF from P2, 0.04 fF from P1B and 0.03 fF from P2B, and Y settles 10 mV below VCMI at tt (8 to 13 mV over the corners, end states of the untrimmed runs of `make start-state` on commit 0ac83b2, which `benches/start_state.json` holds).
 - A bench's import path. `benches/blocks.py` had put `scripts/` first on Python's path to reuse the number reader of `scripts/merge_fingers.py`, and `scripts/` holds the map's generator under the same name as the model's map, `trim_map`. The trim bench then imported the generator and stopped with no `code_for`. The block script now appends `scripts/` last, and `tests/test_blocks.py` imports each command bench in a fresh interpreter and checks that `trim_map` is the model's.
 
-- Two layout scripts at once. The first `.ci/run` on commit c949c07 failed: the build of the trim_device fault, which signoff runs beside the swapped_phase fault's build, stopped in `layout/arrays.py` with the kit's PCell module `rfnmos_code.py` not found. The kit's PCell library writes each of its modules, preprocessed, into the temporary folder under a fixed name and deletes it once loaded, so two processes that load it at once delete each other's files. `layout/core.py` and `layout/arrays.py` now give their process a temporary folder of its own before they load the library. The layouts extract to the same netlists, and four layout scripts started together three times ran clean.
+- Two layout scripts at once. The first `.ci/run` on commit c949c07 failed: the build of the trim_device fault, which signoff runs beside the swapped_phase fault's build, stopped in `layout/arrays.py` with the kit's PCell module `rfnmos_code.py` not found. The kit's PCell library writes each of its modules, preprocessed, into the temporary folder under a fixed name and deletes it once loaded, so two processes that load it at once delete each other's files. `layout/kit.py`, which `layout/core.py` and `layout/arrays.py` now share to load the kit's KLayout Python, gives each process a temporary folder of its own before it loads the library. The layouts extract to the same netlists, and four layout scripts started together three times ran clean.
 
 The design point took the plate and node values of the model bench's capacitance run on the new layout (CR1 plate 12.6 fF, CRf 97.1 fF, CR2 7.5 fF, X 236.4 fF, X to Y 92.6 fF, YP to YN 30.0 fF as a half-circuit C3). The first filter drawn on them read f0 1023.5 kHz, 445.8 kHz and 1.47 dB at code 4 at tt (trim bench), and the gain factor, the capacitance on Y and the CR1 plate fitted to that response (`design.fit`, by hand: 0.98736, 106.0 fF and 14.0 fF) put the next one at 995.8 kHz, 504.3 kHz and -0.17 dB. The unit search now gives a remainder to any capacitor that the unit tried needs one for, since a CRf of 13 whole units at 4.55 um was 4.2 % short; it searches 0.2 um either way of the nominal side, on a grid of 10 nm so that half a side lies on the layout grid (a unit of 4.775 um put vias off the grid, and one of 5.06 um broke TopMetal1 spacing in the arrays).
 
