@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from arrays import CUT, JOG_FAR, JOG_HEIGHT, LAYERS, PLATE, ROW_GAP, VIA, VIA_FAR, VIA_NEAR, kit_cells, snap, top_metal
+from arrays import CUT, JOG_FAR, JOG_HEIGHT, PLATE, ROW_GAP, VIA_FAR, VIA_NEAR, Drawing, kit_cells, snap, top_metal
 from core import read_spice, value_um
 
 CELLS = ["plate_r1", "plate_r2"]
@@ -46,11 +46,6 @@ def read_plate(name):
     return sides
 
 
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             *LAYERS[layer]))
-
-
 def draw(name, sides, kit):
     """MIMs in a row from x = 0 with their bottoms on y = 0, largest first"""
     cell = gdstk.Cell(name)
@@ -64,20 +59,21 @@ def draw(name, sides, kit):
         x = snap(x + side + ROW_GAP)
     right = x - ROW_GAP
     height = max(sides)
+    drawing = Drawing(cell)
 
     # bottom plates joined, with the VSS strip along their top
-    rect(cell, "Metal5", -PLATE, -PLATE, right + PLATE, height + PLATE)
-    rect(cell, "Metal5", -PLATE, height + PLATE - 0.1, right + PLATE, height + PLATE + VSS_STRIP)
+    drawing.rect("Metal5", -PLATE, -PLATE, right + PLATE, height + PLATE)
+    drawing.rect("Metal5", -PLATE, height + PLATE - 0.1, right + PLATE, height + PLATE + VSS_STRIP)
     cell.add(gdstk.Label("VSS", (snap(right / 2), snap(height + PLATE + VSS_STRIP / 2)), layer=67, texttype=25))
 
     # top plates joined by one TopMetal1 strip along their bottoms, out to the island
     strip_low = max(box[1] for box in boxes)
-    rect(cell, "TopMetal1", -JOG_FAR, strip_low, max(box[2] for box in boxes), strip_low + JOG_HEIGHT)
+    drawing.rect("TopMetal1", -JOG_FAR, strip_low, max(box[2] for box in boxes), strip_low + JOG_HEIGHT)
     via_y = snap(strip_low + JOG_HEIGHT / 2)
-    rect(cell, "TopVia1", -VIA_FAR, via_y - CUT / 2, -VIA_NEAR, via_y + CUT / 2)
-    rect(cell, "Metal5", -ISLAND_FAR, via_y - 0.31, -ISLAND_NEAR, via_y + 0.31)
-    rect(cell, "Via4", PAD_X - VIA / 2, via_y - VIA / 2, PAD_X + VIA / 2, via_y + VIA / 2)
-    rect(cell, "Metal4", PAD_X - PAD_WIDTH / 2, -PLATE - PAD_DROP, PAD_X + PAD_WIDTH / 2, via_y + 0.2)
+    drawing.rect("TopVia1", -VIA_FAR, via_y - CUT / 2, -VIA_NEAR, via_y + CUT / 2)
+    drawing.rect("Metal5", -ISLAND_FAR, via_y - 0.31, -ISLAND_NEAR, via_y + 0.31)
+    drawing.via("Via4", PAD_X, via_y)
+    drawing.rect("Metal4", PAD_X - PAD_WIDTH / 2, -PLATE - PAD_DROP, PAD_X + PAD_WIDTH / 2, via_y + 0.2)
     cell.add(gdstk.Label("PLATE", (snap(PAD_X), snap(-PLATE - PAD_DROP + 0.2)), layer=LABEL[0], texttype=LABEL[1]))
     return cell
 

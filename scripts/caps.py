@@ -150,16 +150,15 @@ def search(d, wanted, remainder_names):
     """Unit side and counts with the least response error; a capacitor gets a
     remainder unit where the nominal unit needs one or the unit tried does"""
     start = side_for(UNIT_FF * FEMTO)
-    nominal = remainder_names
     best = None
     for step in range(-SEARCH_STEPS, SEARCH_STEPS + 1):
         side = round((start + step * GRID_UM) / GRID_UM) * GRID_UM
         unit = unit_ff(side) * FEMTO
-        remainder_names = (set(nominal) | set(needs_remainder(d, wanted, unit, quiet=True))) - set(COLUMN_COUNTS)
+        with_remainder = (set(remainder_names) | set(needs_remainder(d, wanted, unit, quiet=True))) - set(COLUMN_COUNTS)
         choices = {}
         for name, value in wanted.items():
             whole = value / unit
-            if name in remainder_names:
+            if name in with_remainder:
                 choices[name] = [int(whole)]
             elif name in COLUMN_COUNTS:
                 columns = COLUMN_COUNTS[name]
@@ -170,7 +169,7 @@ def search(d, wanted, remainder_names):
         for picked in itertools.product(*choices.values()):
             counts = dict(zip(choices, picked))
             try:
-                remainders = {name: side_for(wanted[name] - counts[name] * unit) for name in remainder_names}
+                remainders = {name: side_for(wanted[name] - counts[name] * unit) for name in with_remainder}
             except ValueError:
                 continue
             plan = Plan(side, counts, remainders)
@@ -186,11 +185,16 @@ def instance_line(name, top, bottom, side):
     return f"{name} {top} {bottom} cap_cmim w={side:.3f}u l={side:.3f}u"
 
 
-def subcircuit(name, plan, wanted):
-    drawn, design_ff = plan.drawn(name) / FEMTO, wanted[name] / FEMTO
+def sides_of(plan, name):
     sides = [plan.side] * plan.counts[name]
     if plan.remainders.get(name):
         sides.append(plan.remainders[name])
+    return sides
+
+
+def subcircuit(name, plan, wanted):
+    drawn, design_ff = plan.drawn(name) / FEMTO, wanted[name] / FEMTO
+    sides = sides_of(plan, name)
     lines = [f"* {LABELS[name]}: {plan.counts[name]} unit{'' if plan.counts[name] == 1 else 's'}"
              + (f" and a remainder of {unit_ff(plan.remainders[name]):.2f} fF" if plan.remainders.get(name) else "")
              + f", {drawn:.1f} fF (design {design_ff:.1f} fF)"]
@@ -200,13 +204,6 @@ def subcircuit(name, plan, wanted):
             lines.append(instance_line(f"XC{group * len(sides) + k}", plus, minus, side))
     lines.append(f".ends cap_{name}")
     return lines
-
-
-def sides_of(plan, name):
-    sides = [plan.side] * plan.counts[name]
-    if plan.remainders.get(name):
-        sides.append(plan.remainders[name])
-    return sides
 
 
 def plate_cell(plan, name):
