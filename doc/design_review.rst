@@ -344,3 +344,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - The run times in the design notes (whole filter drawn, run time) and
        the CI time in the README; design notes, merged fingers;
        ``signoff/pending`` (merged_finger_capacitance).
+   * - A code set at 27 C, 1.2 V and held misses the window; gain
+       deviation fails cold at 1.32 V; input swing unstated.
+     - serious
+     - Set the code at the supply and temperature of use.
+     - Trim sections, ports table, ``signoff/pending``.
