@@ -80,7 +80,7 @@ The model is never fitted to the filter's response. It writes its corner file in
 
 ## Trim
 
-G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Set the code at the supply and temperature at which the filter runs, and set it again when either moves. A code held over the supply and temperature range does not keep the bandwidth in the window. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the corner files of the five corners (`model/corner_<name>.json`). The trim steps differ between corners (at slow_hot they are about 15 % smaller than at tt) and the measured bandwidth does not tell the corner, so each bandwidth takes the code whose worst model error is least over the corners that can give that bandwidth with G within three sigma of its mismatch. The same script writes the default code into `benches/default_code.spice`, which every deck includes, so the benches follow the map. A bandwidth above 500 kHz means G is low and the code goes up. The trim budget is in `doc/amplifier.md`.
+G rises with the code, and the filter starts at code 4. Measure the -3 dB bandwidth at code 4, then set the code that `model/trim_map.py` gives for that bandwidth (`code_for`). The map has no other input. Its table (`model/trim_table.py`) is written by `scripts/trim_map.py` from the model and the corner files of the five corners (`model/corner_<name>.json`). The trim steps differ between corners (at slow_hot they are about 15 % smaller than at tt) and the measured bandwidth does not tell the corner, so each bandwidth takes the code whose worst model error is least over the corners that can give that bandwidth with G within three sigma of its mismatch. The same script writes the default code into `benches/default_code.spice`, which every deck includes, so the benches follow the map. A bandwidth above 500 kHz means G is low and the code goes up. Set the code at the supply and temperature at which the filter runs, and set it again when either moves. A code held over the supply and temperature range does not keep the bandwidth in the window. The trim budget is in `doc/amplifier.md`.
 
 The `margin` bench tells how much reach a part has left. From the same block simulations as the model bench it solves G*, the G that puts the model's bandwidth at exactly 500 kHz with the part's other parameters (`gain_for_bandwidth` in `model/filter.py`), and prints how far G* lies above G at code 0 and below G at code 15. The part trims into the window when both margins are positive. `scripts/peak_split.py` takes two corner files and splits the model's peak gain after trim between them among G, the drawn arrays, the plate and node parasitics, the channel charges and the amplifier's input two-port, moving one group at a time in both orders, at the code that the map gives and at G*.
 

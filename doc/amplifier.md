@@ -38,7 +38,7 @@ All figures are from the extracted core at code 4, the linearity bench of the si
 | Highest fold diode voltage (V) | 0.375 | 0.440 | 0.306 | 0.390 | 0.301 |
 | Gain deviation, worst code (%) | 0.96 | 1.45 | 0.89 | 2.00 | 0.42 |
 
-The tail, replica and cascode-bias sources run at about 0.67 uA/um. The follower sources run at about 1.33 uA/um, which halves their drain and overlap capacitance on the outputs, and VCMI sits low enough that XSP keeps 0.154 V at the top of the swing at slow and 0.183 V at slow_hot, where its saturation voltage is highest and the gain deviation reaches 2.002 % (listed). The row also fails at -20 C and 1.32 V at code 15 with fast and typical transistors, where the gain expands instead of compressing (listed; no run of the project records that crossing's figure). The follower runs at a gm/ID near 11 and the pair in weak inversion.
+The tail, replica and cascode-bias sources run at about 0.67 uA/um. The follower sources run at about 1.33 uA/um, which halves their drain and overlap capacitance on the outputs, and VCMI sits low enough that XSP keeps 0.154 V at the top of the swing at slow and 0.183 V at slow_hot, where its saturation voltage is highest and the gain deviation reaches 2.002 % (listed). The row also fails at -20 C and 1.32 V at code 15 with fast and typical transistors, where the gain expands instead of compressing (listed; seen on the linearity bench run at those crossings outside the project's runs, so no figure is recorded). The follower runs at a gm/ID near 11 and the pair in weak inversion.
 
 The gain's curvature is the balance of two terms. The follower's gate-source voltage grows faster than linearly with its current (expansive), and the pair in weak inversion compresses. The fold bias (14 tail units, ratio 14:3) against the follower current (60 source units at twice the unit current) sets that balance, and one tail unit either way moves the deviation at slow by about 1 %.
 

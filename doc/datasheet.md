@@ -106,9 +106,9 @@ Rows that are not judged at every corner:
 
 Open rows, with the reason from the pending list of the sign-off:
 
-- Amplifier incremental gain deviation over +-200 mV differential input: linearity bench in the sign-off run X of 2026-12-25 (extracted core, commit 0ac83b2): gain deviation 2.002 % at slow_hot at code 0 (limit 2 %), unchanged since the fifth cut (1.98 % at code 4), compression where XSP keeps 0.183 V at the top of the swing; three attempts in the design notes (fifth cut, linearity at slow_hot): VCMI at 0.41 of the span gave 1.72 % but the CRf switch at 726 Ohm (limit 700), 44 um CRf switches then took the model's bandwidth 2.4 % off the transistors (limit 1.5 %), and VCMI at 0.415 gave 1.86 % with the model 1.93 % off; the row also fails at -20 C and 1.32 V at code 15 with fast and typical transistors, where the gain expands instead of compressing; make crossings does not run that crossing, and no run of the project records its figure.
+- Amplifier incremental gain deviation over +-200 mV differential input: linearity bench in the sign-off run X of 2026-12-25 (extracted core, commit 0ac83b2): gain deviation 2.002 % at slow_hot at code 0 (limit 2 %), unchanged since the fifth cut (1.98 % at code 4), compression where XSP keeps 0.183 V at the top of the swing; three attempts in the design notes (fifth cut, linearity at slow_hot): VCMI at 0.41 of the span gave 1.72 % but the CRf switch at 726 Ohm (limit 700), 44 um CRf switches then took the model's bandwidth 2.4 % off the transistors (limit 1.5 %), and VCMI at 0.415 gave 1.86 % with the model 1.93 % off; the row also fails at -20 C and 1.32 V at code 15 with fast and typical transistors, where the gain expands instead of compressing, as seen on this linearity bench run at those crossings outside the project's runs; make crossings does not run them, so no figure of that miss is recorded.
 - G that trims the model to 500 kHz above G at code 0, mean less three sigma over mismatch: margin bench with 16 samples in the sign-off run X of 2026-12-25 (commit 0ac83b2): mean less three sigma of the downward margin -0.58 % at tt (mean 2.55 %, sigma 1.04 %), 0.11 % at fast and 1.89 % at slow_hot (limit 0); the typical part sits at code 4, so the reach below it is bit 2 alone (2.66 % nominal at tt), and the upward margin at slow_hot, where the part needs code 8, is left with 0.03 % at three sigma (row trim_margin_up, met); the span of the four-bit trim (9.3 % at tt, 7.5 % at slow_hot) is short of the spread of G over the corners (3 % from tt to slow_hot) and three sigma each way by about 0.6 %: a design point one code higher moves the miss onto trim_margin_up, and trim steps made uniform at the largest step now (0.76 % at tt) would give 11.3 % of span, which with the design point at code 5 leaves an estimated 0.5 % downward at tt and 0.1 % upward at slow_hot (not tried; design notes, span of the trim on the drawn filter); such uniform steps, a fifth trim bit or a smaller mismatch of G is the fix; before the filter was drawn it was -0.21 % (design notes, fifth cut).
-- Amplifier incremental gain deviation over +-200 mV differential input, on the extracted core (core sign-off): the same miss on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core in the sign-off run X of 2026-12-25; the row also fails at -20 C and 1.32 V at code 15 with fast and typical transistors, where the gain expands instead of compressing; make crossings does not run that crossing, and no run of the project records its figure.
+- Amplifier incremental gain deviation over +-200 mV differential input, on the extracted core (core sign-off): the same misses on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core in the sign-off run X of 2026-12-25, and the expansion at code 15 at -20 C and 1.32 V (row biquad:spec:gain_linearity).
 
 ## Frequency response
 
@@ -205,9 +205,9 @@ These items of the pending list stand open at the sign-off run:
 
 | Item | Reason |
 |---|---|
-| core:spec:gain_linearity | the same miss on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core in the sign-off run X of 2026-12-25; the row also fails at -20 C and 1.32 V at code 15 with fast and typical transistors, where the gain expands instead of compressing; make crossings does not run that crossing, and no run of the project records its figure |
+| core:spec:gain_linearity | the same misses on the core's own configuration: 2.002 % at slow_hot (limit 2 %), linearity bench on the extracted core in the sign-off run X of 2026-12-25, and the expansion at code 15 at -20 C and 1.32 V (row biquad:spec:gain_linearity) |
 | test_trim_map_beyond_reach | tests/test_trim_map.py: G 4 % above typical lies beyond the downward reach of the trim from code 4 (2.5 % at tt), kept as an expected failure |
 | test_model_passive_equilibrium | tests/test_model.py: with G = 0 the noise sources hold X 3.3 % and Y 1.4 % above thermal equilibrium (test tolerance 2 %), because S2 and S4 leave X at the same edge and the model takes them as two independent kT/C sources; kept as an expected failure, and the noise row is an estimate |
 | filter:spec:arrays_ratio | arrays bench in the filter's sign-off run X of 2026-12-25 (commit 0ac83b2): largest ratio error 6.73 % at fast and 6.13 % at tt (project limit 5 %), on C1 (+6.0 % and +6.7 % on its halves at fast) and C3 (+6.1 %) against CRf (-2.2 %) and C2 (-3.3 %); the row compares the extracted arrays with their drawn units alone, and C1 carries C2's bottom plates on X and the wiring to VSS, which the design absorbs and which do not follow the MIM capacitance over the passives' corners; CR1 and CR2 have left the arrays for cells over their switches, which took the figure from 29.7 % (run V) |
 | merged_finger_capacitance | found by the phase_lines bench: a multi-finger device merged by scripts/merge_fingers.py has less drain capacitance than its fingers in the kit's PSP model (5.00 fF against 6.50 fF for the clock generator's 10 um NMOS on P1 at slow, 0.54 V), and the clock generator's last inverter is 3.5 % faster merged, so the merged netlist that the filter's benches simulate is a few per cent optimistic in delay wherever a multi-finger device loads a node; the larger clock gap at slow reads 354.6 ps merged against 390.0 ps on Magic's flat netlist (sign-off run X); the cause inside the model is not found (design notes, merged fingers) |
-| ci_time | the whole .ci/run on a fresh clone of commit 83f1c14 (a change of the documents alone), with shared/ beside it, an empty HOME and nothing else running, took 45.6 minutes of wall time (2733 s by its own clock) and 295 CPU-minutes of user time on 8 cores on 2026-12-25 (/usr/bin/time -v), over the project's bars of 40 minutes and 220 CPU-minutes; commit 01665fc, whose design the later commits record as unchanged, took 25.2 minutes and 165 CPU-minutes (design notes, whole filter drawn, run time), and in this run the filter's spec check alone took 1883 s, so the same simulations ran about 1.5 times as long; the cause is not traced, and the bars are not met on every run |
+| ci_time | the whole .ci/run on a fresh clone of commit 83f1c14 (a change of the documents alone), with shared/ beside it, an empty HOME, CI=true, only PATH, PDK_ROOT and PYTHON_EXE kept in the environment and nothing else running, took 45.6 minutes of wall time (2733 s by its own clock) and 295 CPU-minutes of user time on 8 cores on 2026-12-25 (/usr/bin/time -v), over the project's bars of 40 minutes and 220 CPU-minutes; commit 01665fc, whose design the later commits record as unchanged, took 25.2 minutes and 165 CPU-minutes (design notes, whole filter drawn, run time), so the same work took about 1.8 times the wall and CPU time; the cause is not traced, and the bars are not met on every run |
