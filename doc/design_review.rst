@@ -349,3 +349,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - serious
      - Set the code at the supply and temperature of use.
      - Trim sections, ports table, ``signoff/pending``.
+   * - 152 top-plate cuts of the arrays hang off Metal5; the kit's TV1.c
+       check does not report a cut that is partly off its metal.
+     - serious
+     - Metal5 under every cut and 0.1 um round it.
+     - ``tests/test_layout.py`` (top vias), fault ``fault_top_via_pad``.

@@ -278,8 +278,11 @@ def draw_block(drawing, block, unit, cells, dummy):
             drawing.rect("TopMetal1", far_side, top - JOG_HEIGHT, at(JOG_FAR), top)
             via_y = top - JOG_HEIGHT / 2
             drawing.rect("TopVia1", at(VIA_NEAR), via_y - CUT / 2, at(VIA_FAR), via_y + CUT / 2)
+            # Metal5 under the whole cut and 0.1 um round it (TV1.c); a dummy's
+            # reaches back onto its own bottom plate
+            drawing.rect("Metal5", at(-0.1 if member is None else PAD_NEAR), via_y - 0.31,
+                         at(VIA_FAR + 0.1), via_y + 0.31)
             if member is None:
-                drawing.rect("Metal5", at(-0.1), via_y - 0.31, at(VIA_FAR + 0.1), via_y + 0.31)
                 continue
             drawing.requests.append((key, member["top"], via_y, (at(PAD_NEAR), via_y - 0.31, via_y + 0.31)))
 

@@ -282,3 +282,28 @@ def test_array_dummies(mims, name):
             assert nearest["array"] in (name, "dummy"), (
                 f"{name}: {unit['name']} has {nearest['name']} of {nearest['array']} {direction} it, not a dummy")
     print(f"{name}: every one of {len(units)} units has its own array or a dummy on each side")
+
+
+# Top vias. The kit's rule TV1.c measures Metal5's enclosure only along the edges
+# of a TopVia1 that lie on Metal5, so a cut that hangs off its Metal5 is not
+# reported by it. Every drawn cell with top vias is checked here for cuts, or
+# parts of cuts, off Metal5.
+
+TOP_VIA, METAL5 = (125, 0), (67, 0)
+TOP_VIA_CELLS = ["core", "arrays", "plate_r1", "plate_r2"]
+
+
+@pytest.mark.parametrize("name", TOP_VIA_CELLS)
+def test_top_vias_on_metal5(name):
+    path = ROOT / "build" / "layout" / f"{name}.gds"
+    assert path.exists(), f"{path} is missing, so its top vias cannot be checked (make leaves)"
+    top = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}.get(name)
+    assert top is not None, f"{path} has no cell {name}"
+    cuts = top.get_polygons(layer=TOP_VIA[0], datatype=TOP_VIA[1])
+    metal = top.get_polygons(layer=METAL5[0], datatype=METAL5[1])
+    assert cuts, f"{name} has no TopVia1"
+    off = gdstk.boolean(cuts, metal, "not", precision=1e-4)
+    places = [f"({(box[0][0] + box[1][0]) / 2:.3f}, {(box[0][1] + box[1][1]) / 2:.3f})"
+              for box in (polygon.bounding_box() for polygon in off)]
+    print(f"{name}: {len(cuts)} TopVia1 cuts, {len(off)} parts off Metal5")
+    assert not off, f"{name}: {len(off)} parts of TopVia1 cuts off Metal5, at {', '.join(places[:5])}"

@@ -22,7 +22,7 @@ CR1 samples the input in phase 1 and gives its charge to X in phase 2. CRf sits 
 
 ## Results
 
-Every block is drawn, each by a script of its own under `layout/`: the amplifier core (amplifier, trim devices and bias), six flat switch cells, the clock generator and the capacitor arrays and the CR1 and CR2 cells that sit over their switches, which `layout/biquad.py` assembles into the filter, one cell of 205 x 314 um. Each cell is checked by KLayout's DRC and Magic and netgen's LVS in `signoff/filter.toml` (the core also in `signoff/core.toml`), and the filter is extracted with Magic as one cell. The filter benches simulate that extraction, with its parallel fingers and capacitor units merged back into devices by `scripts/merge_fingers.py`, and the amplifier benches the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
+Every block is drawn, each by a script of its own under `layout/`: the amplifier core (amplifier, trim devices and bias), six flat switch cells, the clock generator and the capacitor arrays and the CR1 and CR2 cells that sit over their switches, which `layout/biquad.py` assembles into the filter, one cell of 205 x 314 um. Each cell is checked by KLayout's DRC and Magic and netgen's LVS in `signoff/filter.toml` (the core also in `signoff/core.toml`), `tests/test_layout.py` checks that every TopVia1 lies wholly on Metal5, which the kit's TV1.c check does not report for a cut partly off it, and the filter is extracted with Magic as one cell. The filter benches simulate that extraction, with its parallel fingers and capacitor units merged back into devices by `scripts/merge_fingers.py`, and the amplifier benches the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives), fast (ff, 1.32 V, 85 C, best-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_low (ff, 1.08 V, 85 C, best-case passives). The trim code comes from the published map, so the bandwidth rows judge the procedure that ships.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_low | Source | Run |
 |---|---|---|---|---|---|---|---|---|

@@ -205,6 +205,7 @@ Every drawn cell has zero DRC errors and an LVS match in `signoff/filter.toml`. 
 - Capacitor arrays. The first pattern put both halves in every routing channel, and the extraction gave 418 fF from XP to XN and 107 fF from YP to XN. One half a column, reordered buses and VSS lines in the channels brought these to 18 fF and 2 fF. A pattern that put only the positive half beside the dummy columns left C1's halves 1.3 % apart and Y's capacitance to VSS 22 to 29 % apart; PNNPPNNPPNNP brought them to 0.46 % and 0.73 %. Magic left the substrate of the arrays floating until a substrate tap was added.
 - Clock generator, first drawing. Every net ran to a Metal2 strip at the side of the cell and picked up 50 to 60 fF, which tripled the gap (637 ps at tt). Each gate's NMOS and PMOS now share a column, and the cell is 24 um tall instead of 47 um.
 - Clock generator on the drawn phase lines. The lines carry 49 to 92 fF a phase (P1, P2, P1B, P2B) with the clock generator's own wiring, against the 10 fF estimate, and the slowest edge of the cell reached 145 ps at slow and 159 ps at slow_hot. The NAND output and the pass gate limited it, so widening the last driver did not help. The NMOS line is now three tapered inverters (3/6, 6/12, 10/20 um) in place of the pass gate and one driver, the PMOS line two (4.5/9, 19.98/40 um), the NANDs 6/6 um, and the feedback takes one inverter from each P line. On the phase nets of the extracted filter the edge is then at most 66 ps (slow_hot), and the gap ran from 145 ps at fast to 332 ps at slow_hot, under the row's 150 ps at fast. Feedback inverters of 0.7/1.4 um, in place of 1/2 um, centre it at 159 ps at fast and 371 ps at slow (`clock` bench of the filter, 2026-12-24). The clock generator draws 220 uW at tt on the cell's own bench, 40 uW more than before.
+- Top-plate cuts of the arrays. The Metal5 pad that carries a unit's top plate out to its Metal4 line ended 0.145 um past the line's centre, so where the line is the first of its channel, 152 TopVia1 cuts (1.37 um from the MIM) hung 0.225 um off Metal5, against the 0.1 um enclosure of TV1.c. The kit's TV1.c check measures the enclosure only along the edges of a cut that lie on Metal5, and it did not report them. Every unit's cut now has Metal5 under it and 0.1 um round it, and `tests/test_layout.py` checks that every TopVia1 of the drawn cells lies wholly on Metal5. The arrays' and the filter's extracted netlists did not change (`signoff run signoff/filter.toml --only pex` before and after, 2026-12-26).
 - Phase high level. The model bench read two phase ends in one period, because the switch gates kick P1 about 50 mV above the supply as it falls, and the bench took 95 % of the peak as its threshold. It now takes the phase's high level from its median.
 - Parasitics of the drawn plates. The extracted filter puts 27 to 30 fF on each CR1 plate, 111 to 114 fF on CRf's, 24 to 25 fF on CR2's, 281 fF on X and 59 fF on Y (model bench, capacitance run at tt), against 0.7, 40, 1.5, 27 and 24 fF in the design. Most of it is the routing from the switch row to the arrays. The design now absorbs these values, so the drawn CR2 is a single remainder unit of 10.4 fF, CR1 one unit and a remainder, and the unit is 28.7 fF (4.28 um) so that C1 and C2 fill whole columns of six. The wiring from X to Y (102 fF a half) and between YP and YN (41 fF as a half-circuit C3) is part of C2 and C3 in the model's capacitance run, and the drawn C2 and C3 give it up.
 - Clock feedthrough onto the plates. The first assembly took every switch port up to the channel on Metal2, 1 um from the switch's own CK and CKB strips for about 35 um. The phase lines then reached the CR2 plate through 2.0 fF from P1B against 0.6 fF from P1. A plate that couples to a clock edge while it sits on Y and to the opposite edge while it sits on VCMI pumps charge between them, and Y settled 70 mV below VCMI at tt (trim bench, end state of the untrimmed run), which took the filter's G about 7 % below the gain of the amplifier bench: 787 kHz at code 4 against 516 kHz in the model. The ports A and B now rise on Metal4, and the row's gap at the axis widens until their columns miss the core's trunks. The CR2 plate then sees 1.0 fF from P1B and 0.6 fF from P1.
