@@ -284,9 +284,9 @@ def test_array_dummies(mims, name):
     print(f"{name}: every one of {len(units)} units has its own array or a dummy on each side")
 
 
-# Top vias. The kit's rule TV1.c measures Metal5's enclosure only along the edges
-# of a TopVia1 that lie on Metal5, so a cut that hangs off its Metal5 is not
-# reported by it. Every drawn cell with top vias is checked here for cuts, or
+# Top vias. The kit's TV1.c check measures Metal5's enclosure only along the
+# edges of a TopVia1 that lie on Metal5, so a cut that hangs off its Metal5 is
+# not reported by it. Every drawn cell with top vias is checked here for cuts, or
 # parts of cuts, off Metal5.
 
 TOP_VIA, METAL5 = (125, 0), (67, 0)

@@ -210,4 +210,4 @@ These items of the pending list stand open at the sign-off run:
 | test_model_passive_equilibrium | tests/test_model.py: with G = 0 the noise sources hold X 3.3 % and Y 1.4 % above thermal equilibrium (test tolerance 2 %), because S2 and S4 leave X at the same edge and the model takes them as two independent kT/C sources; kept as an expected failure, and the noise row is an estimate |
 | filter:spec:arrays_ratio | arrays bench in the filter's sign-off run X of 2026-12-25 (commit 0ac83b2): largest ratio error 6.73 % at fast and 6.13 % at tt (project limit 5 %), on C1 (+6.0 % and +6.7 % on its halves at fast) and C3 (+6.1 %) against CRf (-2.2 %) and C2 (-3.3 %); the row compares the extracted arrays with their drawn units alone, and C1 carries C2's bottom plates on X and the wiring to VSS, which the design absorbs and which do not follow the MIM capacitance over the passives' corners; CR1 and CR2 have left the arrays for cells over their switches, which took the figure from 29.7 % (run V) |
 | merged_finger_capacitance | found by the phase_lines bench: a multi-finger device merged by scripts/merge_fingers.py has less drain capacitance than its fingers in the kit's PSP model (5.00 fF against 6.50 fF for the clock generator's 10 um NMOS on P1 at slow, 0.54 V), and the clock generator's last inverter is 3.5 % faster merged, so the merged netlist that the filter's benches simulate is a few per cent optimistic in delay wherever a multi-finger device loads a node; the larger clock gap at slow reads 354.6 ps merged against 390.0 ps on Magic's flat netlist (sign-off run X); the cause inside the model is not found (design notes, merged fingers) |
-| ci_time | the whole .ci/run on a fresh clone of commit 83f1c14 (a change of the documents alone), with shared/ beside it, an empty HOME, CI=true, only PATH, PDK_ROOT and PYTHON_EXE kept in the environment and nothing else running, took 45.6 minutes of wall time (2733 s by its own clock) and 295 CPU-minutes of user time on 8 cores on 2026-12-25 (/usr/bin/time -v), over the project's bars of 40 minutes and 220 CPU-minutes; commit 01665fc, whose design the later commits record as unchanged, took 25.2 minutes and 165 CPU-minutes (design notes, whole filter drawn, run time), so the same work took about 1.8 times the wall and CPU time; the cause is not traced, and the bars are not met on every run |
+| ci_time | the whole .ci/run on a fresh clone of commit 83f1c14 (a change of the documents alone), with shared/ beside it, an empty HOME, CI=true, only PATH, PDK_ROOT and PYTHON_EXE kept in the environment and nothing else running, took 45.6 minutes of wall time (2733 s by its own clock) and 295 CPU-minutes of user time on 8 cores on 2026-12-25 (/usr/bin/time -v), over the project's bars of 40 minutes and 220 CPU-minutes; commit 01665fc, whose design the later commits record as unchanged, took 25.2 minutes and 165 CPU-minutes (design notes, whole filter drawn, run time), so the same work took about 1.8 times the wall and CPU time; the cause is not traced; the run of commit 7777724 (a change of the arrays' layout that leaves every extracted netlist as it was) on 2026-12-26, in the same way but with the whole environment kept, took 25.1 minutes (1507 s) and 165 CPU-minutes, within both bars, so the bars are met on some runs and not on others |
